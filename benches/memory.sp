@@ -1,19 +1,9 @@
 * memory: stage-2 residue shift after an opposite full-scale previous sample
-.include ../cells/pipeline.sp
-.include ../cells/core12.sp
-.include ../cells/flash.sp
+.include stage12.inc
 
 .param thigh=26.5n tlow=23.5n tper={thigh+tlow}
 .param vfs=0.198 prev=1 xin=0
 .param tc={5n+thigh+tlow/2}
-
-vdda vdda 0 {vdd}
-vrefp vrefps 0 0.8
-rrefp vrefps vrefp 50
-vrefn vrefns 0 0.4
-rrefn vrefns vrefn 50
-vcm vcms 0 0.6
-rcm vcms vcm 50
 
 vclk clks 0 pulse(0 {vdd} 5n 100p 100p {thigh-100p} {tper})
 rclk clks clk 50
@@ -26,42 +16,42 @@ vinn inns 0 pwl(0 0.6 {tc+tper} 0.6 {tc+tper+0.2n} {0.6-prev*vfs} {tc+2*tper} {0
 + {tc+2*tper+0.2n} {0.6-xin*vfs} {tc+3*tper} {0.6-xin*vfs} {tc+3*tper+0.2n} 0.6)
 rinn inns vinn 50
 
-vdither d0 0 {vdd}
-
-xdut vinp vinn vrefp vrefn vcm clk
-+ s1hi s1lo s2hi s2lo s3hi s3lo s4hi s4lo s5hi s5lo s6hi s6lo s7hi s7lo s8hi s8lo f1 f2 f3
-+ 0 0 0 0 0 0 d0 0 0 0 vdda 0 pipeline
-
-* The SC CMFB and the pump set no DC level, so the operating point starts them
-* where they run: every OTA output at VCM, its load gates at the level of vbp
-* (VDDA - 0.42 to 0.49 V over the corners) and the pump near VCMI + VDDA.
-.ic v(xdut.xcore.vcmfb)={vdd-0.45} v(xdut.vcmfbb)={vdd-0.45} v(xdut.vcmfbc)={vdd-0.45} v(xdut.vcmfbd)={vdd-0.45}
-.ic v(xdut.oap)=0.6 v(xdut.oan)=0.6 v(xdut.obp)=0.6 v(xdut.obn)=0.6
-.ic v(xdut.ocp)=0.6 v(xdut.ocn)=0.6 v(xdut.odp)=0.6 v(xdut.odn)=0.6
-.ic v(xdut.vpump)={vdd+0.37}
-
 .options method=gear reltol=1e-4 rshunt=1e11 klu
-.save v(xdut.oap) v(xdut.oan) v(xdut.p1e) v(xdut.p2e) v(clk) v(vdda)
-.tran 0.2n {5n+6*tper}
+.save v(oap) v(oan) v(p1e) v(p2e) v(sela) v(vdda) v(xcore.xota.gca1) v(xcore.xota.gca2)
+.tran 0.2n {5n+5*tper}
 
 .control
 set num_threads=1
 run
-let res = v(xdut.oap) - v(xdut.oan)
+let res = v(oap) - v(oan)
 let half = 0.5 * v(vdda)
 meas tran vh find half at=1n
-meas tran r1plus find res when v(xdut.p2e)=vh fall=5
-meas tran r2plus find res when v(xdut.p1e)=vh fall=5
+
+* p2e falls once as CLK first rises, so phase k of either kind ends at fall k + 2 of p2e
+* and k + 1 of p1e; sample 3's residues are taken there
+meas tran r1plus find res when v(p2e)=vh fall=5
+meas tran r2plus find res when v(p1e)=vh fall=5
 set r1p = "$&r1plus"
 set r2p = "$&r2plus"
+
+* pair a's cascode gates after the select of sample 3's amplification phase
+meas tran tsel when v(sela)=vh rise=4
+meas tran tend when v(p2e)=vh fall=5
+meas tran gfinal find v(xcore.xota.gca1) at=tend
+let away = abs(v(xcore.xota.gca1) - gfinal) gt 1m
+let inside = (time gt tsel) * (time lt tend)
+let tlast = vecmax(away * inside * time)
+let gate_ns = 1e9 * (tlast - tsel)
+echo "cascode_gate_ns = $&gate_ns"
+
 alterparam prev=-1
 reset
 run
-let res = v(xdut.oap) - v(xdut.oan)
+let res = v(oap) - v(oan)
 let half = 0.5 * v(vdda)
 meas tran vh find half at=1n
-meas tran r1minus find res when v(xdut.p2e)=vh fall=5
-meas tran r2minus find res when v(xdut.p1e)=vh fall=5
+meas tran r1minus find res when v(p2e)=vh fall=5
+meas tran r2minus find res when v(p1e)=vh fall=5
 let shift = 1e3 * abs($r2p - r2minus)
 let shift1 = 1e3 * abs($r1p - r1minus)
 echo "stage1_shift_mv = $&shift1"

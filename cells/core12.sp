@@ -1,6 +1,6 @@
 * stage 1-2 core: OTA-A with CMFB, BIAS, boosters and both MDACs
 .subckt core12 vinp vinn oap oan ga1p ga1n vrefp vrefn vcm p1 p1b p2 p2b p1e p2e sela selb
-+ s1hi s1lo s2hi s2lo s1fen s1fup s1fdn s2fen s2fup s2fdn vbn vcn vcp vbp vcmi vpump vdda vssa
++ h1 l1 h2 l2 vbn vcn vcp vbp vcmi vpump vdda vssa
 
 xbias vbn vcn vcp vbp vcmi vpump p1 p1b vdda vssa bias
 
@@ -16,13 +16,13 @@ xba2n oan ga2n p2 p2b vdda vssa boot
 xba1p oap ga1p p1 p1b vdda vssa boot
 xba1n oan ga1n p1 p1b vdda vssa boot
 
-* stage 1: samples the pins in phase 1
-xf1 s1hi s1lo s1fen s1fup s1fdn h1 l1 vdda vssa force
-xmdac1 vinp vinn x1p x1n oap oan gip gin ga2p ga2n p1 p1b p2 p2b p1e h1 l1
-+ vrefp vrefn vcmi vpump vdda vssa mdac cs_side=10u cf_side=10.8u wsa=4u wsf=8u wfb=8u wrn=4u wrp=8u wrs=6u  $ Cs/Cf = 300/350 fF for a gain of 1.86
+* stage 1: samples the pins in phase 1, Cs/Cf = 300/350 fF for a gain of 1.86
+xmdac1 vinp vinn x1p x1n oap oan gip gin ga2p ga2n p2 p2b p1e h1 l1
++ b1pa b1pb b1pf b1na b1nb b1nf vrefp vrefn vcmi vpump vdda vssa mdac_boot wsa=4u wsf=8u wfb=8u wrn=4u wrp=8u wrs=6u
+xcap1 x1p x1n b1pa b1pb b1pf b1na b1nb b1nf mdac_units
 
 * stage 2: samples OTA-A in phase 2
-xf2 s2hi s2lo s2fen s2fup s2fdn h2 l2 vdda vssa force
-xmdac2 oap oan x2p x2n oap oan ga2p ga2n ga1p ga1n p2 p2b p1 p1b p2e h2 l2
-+ vrefp vrefn vcmi vpump vdda vssa mdac cs_side=10u cf_side=10.8u wsa=4u wsf=8u wfb=8u wrn=4u wrp=8u wrs=6u  $ Cs/Cf = 300/350 fF for a gain of 1.86
+xmdac2 oap oan x2p x2n oap oan ga2p ga2n ga1p ga1n p1 p1b p2e h2 l2
++ b2pa b2pb b2pf b2na b2nb b2nf vrefp vrefn vcmi vpump vdda vssa mdac_boot wsa=4u wsf=8u wfb=8u wrn=4u wrp=8u wrs=6u
+xcap2 x2p x2n b2pa b2pb b2pf b2na b2nb b2nf mdac_units
 .ends core12

@@ -1,5 +1,7 @@
 * strobe_sweep: stage-3 sample error against the comparator strobe delay
-.include ../cells/mdac.sp
+.include ../cells/mdac_boot.sp
+.include ../cells/mdac_ref.sp
+.include ../cells/mdac_caps.sp
 .include ../cells/comparator.sp
 .include ../cells/boot.sp
 .include ../cells/ladder.sp
@@ -47,8 +49,9 @@ rstr strs str 50
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 xba1p oap ga1p p1 p1b vdda 0 boot
 xba1n oan ga1n p1 p1b vdda 0 boot
-xmdac3 oap oan x3p x3n vcm vcm ga1p ga1n 0 0 p1 p1b 0 vdda p1e s3hi s3lo
-+ vrefp vrefn vcmi vpump vdda 0 mdac cs_side=7.07u cf_side=7.07u wsa=2u wsf=4u wfb=4u wrn=2u wrp=4u wrs=1u
+xmdac3 oap oan x3p x3n vcm vcm ga1p ga1n 0 0 0 vdda p1e s3hi s3lo
++ bpa bpb bpf bna bnb bnf vrefp vrefn vcmi vpump vdda 0 mdac_boot wsa=2u wsf=4u wfb=4u wrn=2u wrp=4u wrs=1u
+xcap3 x3p x3n bpa bpb bpf bna bnb bnf mdac_caps cs_side=7.07u cf_side=7.07u
 xc3h oap oan t10 t6 str s3hi s3hib vdda 0 comparator
 xc3l oap oan t6 t10 str s3lo s3lob vdda 0 comparator
 
@@ -62,8 +65,8 @@ xcste steg 0 cap_cmim w=7.2u l=7.2u
 
 .options method=gear reltol=1e-4 rshunt=1e11
 .save v(oap) v(oan) v(vcmi) v(p1e) v(str) v(s3hi) v(s3lo) v(vdda)
-.save v(x3p) v(x3n) v(xmdac3.gr)
-.save v(xmdac3.bpa) v(xmdac3.bpb) v(xmdac3.bpf) v(xmdac3.bna) v(xmdac3.bnb) v(xmdac3.bnf)
+.save v(x3p) v(x3n) v(xmdac3.xref.gr)
+.save v(bpa) v(bpb) v(bpf) v(bna) v(bnb) v(bnf)
 .save v(p1eg) v(p2eg) v(stog) v(steg)
 .tran 10p 18.5n
 
@@ -88,8 +91,8 @@ foreach dif 0.105 0.35
   reset
   run
   * held sample referred to the input, with Cs halves and Cf weighed 1, 1 and 2
-  let sp = v(x3p) - (v(xmdac3.bpa) + v(xmdac3.bpb) + 2*v(xmdac3.bpf))/4
-  let sn = v(x3n) - (v(xmdac3.bna) + v(xmdac3.bnb) + 2*v(xmdac3.bnf))/4
+  let sp = v(x3p) - (v(bpa) + v(bpb) + 2*v(bpf))/4
+  let sn = v(x3n) - (v(bna) + v(bnb) + 2*v(bnf))/4
   let vs = sn - sp
   let vh = 0.5 * v(vdda)
   meas tran vhalf find vh at=1n
@@ -109,7 +112,7 @@ foreach dif 0.105 0.35
     meas tran sto_delay trig v(p1eg) val=vhalf fall=1 targ v(stog) val=vhalf rise=1
     meas tran ste_delay trig v(p2eg) val=vhalf fall=1 targ v(steg) val=vhalf rise=1
     meas tran vcmiat find v(vcmi) at=1n
-    meas tran reset_off trig v(p1e) val=vhalf fall=1 targ v(xmdac3.gr) val=vcmiat fall=1
+    meas tran reset_off trig v(p1e) val=vhalf fall=1 targ v(xmdac3.xref.gr) val=vcmiat fall=1
     let sto_ps = 1e12 * sto_delay
     let ste_ps = 1e12 * ste_delay
     let reset_ps = 1e12 * reset_off
@@ -123,8 +126,8 @@ foreach dif 0.105 0.35
     alterparam tdel=$d
     reset
     run
-    let sp = v(x3p) - (v(xmdac3.bpa) + v(xmdac3.bpb) + 2*v(xmdac3.bpf))/4
-    let sn = v(x3n) - (v(xmdac3.bna) + v(xmdac3.bnb) + 2*v(xmdac3.bnf))/4
+    let sp = v(x3p) - (v(bpa) + v(bpb) + 2*v(bpf))/4
+    let sn = v(x3n) - (v(bna) + v(bnb) + 2*v(bnf))/4
     let vs = sn - sp
     meas tran vrun find vs at=18n
     let errmv = 1000 * (vrun - $vref)
