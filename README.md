@@ -59,6 +59,7 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | unit tests of the measurement scripts, the back end's Icarus bench, the d_cosim smoke deck, and `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what the project uses and calls `make test`.
+`python3 scripts/cpu_account.py -- COMMAND` runs a command (CI runs `make test` so) and ends with its CPU minutes per bench, for the faults' reruns, and in all (`cpu: total`).
 
 The project needs `signoff`, the sign-off tool of this design environment, with
 ngspice 45 (with d_cosim), Icarus Verilog and the IHP SG13G2 kit under
