@@ -13,8 +13,8 @@ TICK = os.sysconf("SC_CLK_TCK")
 
 
 def stat_line(pid=4242, name="ngspice", ppid=17, utime=250 * TICK, stime=50 * TICK, start=987654):
-    """A /proc/PID/stat line. Neighbouring fields hold other numbers, so that reading the wrong field shows:
-    13 cmajflt 1300, 16 cutime 1600 * TICK, 17 cstime 1700 * TICK, 21 itrealvalue 0, 23 vsize."""
+    # The fields beside the ones read hold other numbers (cutime is 1600 ticks and cstime 1700, for
+    # example), so that reading a wrong field shows.
     fields = ["S", ppid, 4242, 4242, 34816, 4242, 4194304, 1100, 1200, 1000, 1300, utime, stime,
               1600 * TICK, 1700 * TICK, 20, 0, 1, 0, start, 123456789, 2345]
     fields += [0] * (52 - 2 - len(fields))
@@ -35,7 +35,7 @@ class ParseStat(unittest.TestCase):
         self.assertEqual((stat.user, stat.system), (3.0, 0.5))
         self.assertEqual(stat.start, 987654)
 
-    def test_ticks_are_converted(self):
+    def test_clock_ticks_become_seconds(self):
         stat = cpu.parse_stat(stat_line(utime=7, stime=3))
         self.assertAlmostEqual(stat.user, 7 / TICK)
         self.assertAlmostEqual(stat.system, 3 / TICK)
@@ -62,26 +62,32 @@ class ParseStat(unittest.TestCase):
 
 
 def ledger_of_two_benches():
-    """converter at tt (ngspice and its post, which runs in the project root), ss_hot, ff_cold;
-    ota_ac at tt and tt_seed3; one fault rerun; a fault's copy; make and signoff outside any bench."""
     out = "/w/proj/build/signoff/mosaic_pipe"
     ledger = cpu.Ledger()
+
+    # converter at three corners, its post in the project root
     ledger.see(101, 1, "ngspice", 600.0, f"{out}/spec/converter/tt")
     ledger.see(102, 1, "python3", 30.0, "/w/proj", f"{out}/spec/converter/tt")
     ledger.see(103, 1, "ngspice", 900.0, f"{out}/spec/converter/ss_hot")
     ledger.see(104, 1, "ngspice", 300.0, f"{out}/spec/converter/ff_cold/sub")
+
+    # ota_ac at a corner and a seed
     ledger.see(201, 1, "ngspice", 45.0, f"{out}/spec/ota_ac/tt")
     ledger.see(202, 1, "ngspice", 15.0, f"{out}/spec/ota_ac/tt_seed3")
+
+    # fault rerun and the fault's copy
     ledger.see(301, 1, "ngspice", 120.0, f"{out}/faults/shared_cascode/run/spec/memory/tt")
     ledger.see(302, 1, "vvp", 6.0, "/var/tmp/signoff-ab12/proj", f"{out}/faults/shared_cascode/run/spec/logic/tt")
     ledger.see(303, 1, "patch", 0.5, "/var/tmp/signoff-ab12/proj")
+
+    # outside any bench
     ledger.see(401, 1, "make", 2.0, "/w/proj")
     ledger.see(402, 1, "signoff", 40.0, "/w/proj")
     return ledger
 
 
 class Grouping(unittest.TestCase):
-    def test_benches_faults_and_rest(self):
+    def test_benches_faults_and_unattributed(self):
         summary = cpu.summarise(ledger_of_two_benches(), 2100.0)
         out = "/w/proj/build/signoff/mosaic_pipe/spec"
         self.assertEqual(sorted(summary["benches"]), [f"{out}/converter", f"{out}/ota_ac"])
@@ -90,11 +96,11 @@ class Grouping(unittest.TestCase):
         self.assertEqual(names, {"ngspice": 1800.0, "python3": 30.0})
         self.assertEqual(summary["benches"][f"{out}/ota_ac"][:2], [60.0, 2])
         self.assertEqual(summary["faults"][:2], [126.5, 2])
-        # What is left of the authoritative total, not what was seen outside benches (42 s).
+        # the total less the attributed time, not the 42 s seen outside benches
         self.assertAlmostEqual(summary["unattributed"], 2100.0 - 1830.0 - 60.0 - 126.5)
         self.assertEqual(summary["seen_loose"], {"make": 2.0, "signoff": 40.0})
 
-    def test_places(self):
+    def test_place_of_each_kind_of_folder(self):
         self.assertIsNone(cpu.place("/w/proj"))
         self.assertIsNone(cpu.place("/w/proj/build/signoff/x/spec/ota_ac"))
         self.assertEqual(cpu.place("/b/spec/ota_ac/tt/"), ("bench", "/b/spec/ota_ac", "/b/spec/ota_ac/tt"))
@@ -106,18 +112,18 @@ class Grouping(unittest.TestCase):
     def test_a_process_seen_twice_keeps_its_larger_time(self):
         ledger = cpu.Ledger()
         ledger.see(5, 100, "bash", 10.0, "/p")
-        ledger.see(5, 100, "ngspice", 4.0, "")  # an earlier reading must not lower it; an empty folder keeps the last
+        ledger.see(5, 100, "ngspice", 4.0, "")  # lower time and empty folder, both ignored
         process = ledger.processes[(5, 100)]
         self.assertEqual((process.seconds, process.name, process.cwd), (10.0, "ngspice", "/p"))
         ledger.see(5, 100, "ngspice", 12.5, "/p/spec/b/tt")
         self.assertEqual((process.seconds, process.cwd), (12.5, "/p/spec/b/tt"))
-        ledger.see(5, 900, "make", 1.0, "/p")  # the pid reused by another process
+        ledger.see(5, 900, "make", 1.0, "/p")  # same pid, another process
         self.assertEqual(len(ledger.processes), 2)
-        self.assertEqual(sum(p.seconds for p in ledger.processes.values()), 13.5)
+        self.assertEqual(sum(process.seconds for process in ledger.processes.values()), 13.5)
 
 
 class Table(unittest.TestCase):
-    def test_lines(self):
+    def test_minutes_runs_and_order(self):
         lines = cpu.table(ledger_of_two_benches(), user=1800.0, system=300.0, wall=1234.4)
         text = "\n".join(lines)
         self.assertTrue(all(line.startswith("cpu: ") for line in lines))
@@ -139,6 +145,17 @@ class Table(unittest.TestCase):
         self.assertRegex(text, r"(?m)^cpu: bench a/ota_ac +1\.00 min +1 runs")
         self.assertRegex(text, r"(?m)^cpu: bench b/ota_ac +2\.00 min +1 runs")
 
+    def test_heaviest_first_in_either_order(self):
+        processes = [("converter", "ngspice", 90.0), ("converter", "python3", 6.0), ("ota_ac", "ngspice", 30.0)]
+        for order in (processes, processes[::-1]):
+            with self.subTest(first=order[0]):
+                ledger = cpu.Ledger()
+                for pid, (bench, name, seconds) in enumerate(order, start=1):
+                    ledger.see(pid, 1, name, seconds, f"/p/spec/{bench}/tt")
+                text = "\n".join(cpu.table(ledger, 126.0, 0.0, 10))
+                self.assertLess(text.index("bench converter"), text.index("bench ota_ac"))
+                self.assertIn("(ngspice 1.50 python3 0.10)", text)
+
 
 class Command(unittest.TestCase):
     def run_script(self, *argv):
@@ -150,7 +167,7 @@ class Command(unittest.TestCase):
         self.assertTrue(done.stdout.startswith("hello\n"))
         self.assertRegex(done.stdout.splitlines()[-1], r"^cpu: total \d+\.\d\d min ")
 
-    def test_signal_and_missing_command(self):
+    def test_status_after_a_signal_or_a_missing_command(self):
         self.assertEqual(self.run_script("sh", "-c", "kill -TERM $$").returncode, 128 + 15)
         self.assertEqual(self.run_script("no-such-command-here").returncode, 127)
 

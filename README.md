@@ -51,15 +51,15 @@ reasons in `signoff/pending`.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine:
+The two make targets below do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make converter` | builds the back end for ngspice's d_cosim and runs the whole converter at typical (calibration, then the 64-sample record), printing its figures |
 | `make test` | unit tests of the measurement scripts, the back end's Icarus bench, the d_cosim smoke deck, and `signoff run` on every configuration in `signoff/` |
+| `python3 scripts/cpu_account.py -- COMMAND` | runs the command, passes its exit status through and ends with its CPU minutes per signoff bench (over corners and samples), for the fault reruns and in total (`cpu: total`) |
 
-`.ci/run` installs what the project uses and calls `make test`.
-`python3 scripts/cpu_account.py -- COMMAND` runs a command (CI runs `make test` so) and ends with its CPU minutes per bench, for the faults' reruns, and in all (`cpu: total`).
+`.ci/run` installs what the project uses and runs `make test` under `scripts/cpu_account.py`.
 
 The project needs `signoff`, the sign-off tool of this design environment, with
 ngspice 45 (with d_cosim), Icarus Verilog and the IHP SG13G2 kit under
