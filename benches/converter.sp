@@ -1,5 +1,6 @@
 * converter: start-up calibration, then a 64-sample sine at -1 dBFS, whole circuit
 .include ../cells/pipeline.sp
+.include ../cells/front.sp
 .include ../cells/core12.sp
 .include ../cells/flash.sp
 .include ../cells/mdac_boot.sp
@@ -71,8 +72,8 @@ rd3 bd3 d3 1k
 * The SC CMFB and the pump set no DC level, so the operating point starts them
 * where they run: every OTA output at VCM, its load gates at the level of vbp
 * (VDDA - 0.42 to 0.49 V over the corners) and the pump near VCMI + VDDA.
-.ic v(xdut.xcore.vcmfb)={vdd-0.45} v(xdut.xs34.vcmfb)={vdd-0.45} v(xdut.xs56.vcmfb)={vdd-0.45} v(xdut.xs78.vcmfb)={vdd-0.45}
-.ic v(xdut.oap)=0.6 v(xdut.oan)=0.6 v(xdut.obp)=0.6 v(xdut.obn)=0.6
+.ic v(xdut.xfront.xcore.vcmfb)={vdd-0.45} v(xdut.xfront.xs34.vcmfb)={vdd-0.45} v(xdut.xs56.vcmfb)={vdd-0.45} v(xdut.xs78.vcmfb)={vdd-0.45}
+.ic v(xdut.xfront.oap)=0.6 v(xdut.xfront.oan)=0.6 v(xdut.obp)=0.6 v(xdut.obn)=0.6
 .ic v(xdut.ocp)=0.6 v(xdut.ocn)=0.6 v(xdut.odp)=0.6 v(xdut.odn)=0.6
 .ic v(xdut.vpump)={vdd+0.37}
 
@@ -81,8 +82,8 @@ rd3 bd3 d3 1k
 * abstol and cshunt (0.01 fF on every node) got the run at tt past points where
 * Newton failed even at the smallest step; at ss_cold it still stops.
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e11 cshunt=1e-17 klu
-.save v(vinp) v(vinn) v(xdut.xcore.xmdac1.xref.gr) v(xdut.vcmi) v(vdda)
-+ v(xdut.xcore.b1pf) v(xdut.xcore.b1nf) v(xdut.xcore.x1p) v(xdut.xcore.x1n)
+.save v(vinp) v(vinn) v(xdut.xfront.xcore.xmdac1.xref.gr) v(xdut.vcmi) v(vdda)
++ v(xdut.xfront.xcore.b1pf) v(xdut.xfront.xcore.b1nf) v(xdut.xfront.xcore.x1p) v(xdut.xfront.xcore.x1n)
 + i(vdda) i(vrefp) i(vrefn) i(vcm)
 .tran 1n {tstop}
 
@@ -93,8 +94,8 @@ set wr_vecnames
 run
 rusage all
 let vind = v(vinp) - v(vinn)
-let gate = v(xdut.xcore.xmdac1.xref.gr) - v(xdut.vcmi)
-let vcap = v(xdut.xcore.b1pf) - v(xdut.xcore.x1p) - v(xdut.xcore.b1nf) + v(xdut.xcore.x1n)
+let gate = v(xdut.xfront.xcore.xmdac1.xref.gr) - v(xdut.vcmi)
+let vcap = v(xdut.xfront.xcore.b1pf) - v(xdut.xfront.xcore.x1p) - v(xdut.xfront.xcore.b1nf) + v(xdut.xfront.xcore.x1n)
 wrdata converter_wave.txt vind gate vcap
 let supply = -v(vdda) * i(vdda) - 0.8 * i(vrefp) - 0.4 * i(vrefn) - 0.6 * i(vcm)
 meas tran pavg avg supply from=2.0u to=5.5u

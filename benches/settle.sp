@@ -25,13 +25,13 @@ rinn inns vinn 50
 
 .csparam tperc = {tper}
 .options method=gear reltol=1e-4 rshunt=1e11 klu
-.save v(oap) v(oan) v(p2e) v(p2) v(sto) v(vdda) v(xcore.xmdac1.xref.nrb)
+.save v(xfront.oap) v(xfront.oan) v(p2e) v(p2) v(sto) v(vdda) v(xfront.xcore.xmdac1.xref.nrb)
 .tran 0.2n {5n+9*tper+2n}
 
 .control
 set num_threads=1
 run
-let res = v(oap) - v(oan)
+let res = v(xfront.oap) - v(xfront.oan)
 let half = 0.5 * v(vdda)
 meas tran vh find half at=1n
 * p2e falls once as CLK first rises, so phase k ends at its fall k + 2
@@ -39,8 +39,8 @@ meas tran amp trig v(p2) val=vh rise=6 targ v(p2e) val=vh fall=7
 meas tran fast5 find res when v(p2e)=vh fall=7
 meas tran fast6 find res when v(p2e)=vh fall=8
 meas tran fast7 find res when v(p2e)=vh fall=9
-meas tran dacdelay trig v(p2) val=vh rise=9 targ v(xcore.xmdac1.xref.nrb) val=vh rise=1 td=405n
-meas tran strobedelay trig v(sto) val=vh rise=9 targ v(xcore.xmdac1.xref.nrb) val=vh rise=1 td=405n
+meas tran dacdelay trig v(p2) val=vh rise=9 targ v(xfront.xcore.xmdac1.xref.nrb) val=vh rise=1 td=405n
+meas tran strobedelay trig v(sto) val=vh rise=9 targ v(xfront.xcore.xmdac1.xref.nrb) val=vh rise=1 td=405n
 let ampns = 1e9 * amp
 let dacns = 1e9 * dacdelay
 let strobens = 1e9 * strobedelay
@@ -52,31 +52,38 @@ set cycle = ( 5 6 7 )
 set label = ( plus minus zero )
 
 * one reference run for each measured phase
-let worst = 0
-let k = 1
+* The loop keeps its state in shell variables, because reset drops vectors.
+set worst = 0
+set k = 1
 repeat 3
-  set m = $cycle[$&k]
+  set m = $cycle[$k]
+  set f = $fast[$k]
+  set name = $label[$k]
   let edge = $m + 1
   let fall = $m + 2
   let stop = 5n + edge * tperc + 150n + 3n
-  alterparam npulse = $&edge
+  set edge = "$&edge"
+  set fall = "$&fall"
+  set stop = "$&stop"
+  alterparam npulse = $edge
   alterparam stretch = 150n
   reset
-  tran 0.2n $&stop
-  let res = v(oap) - v(oan)
+  tran 0.2n $stop
+  let res = v(xfront.oap) - v(xfront.oan)
   let half = 0.5 * v(vdda)
   meas tran vh find half at=1n
-  meas tran slow find res when v(p2e)=vh fall=$&fall
-  set f = $fast[$&k]
+  meas tran slow find res when v(p2e)=vh fall=$fall
   let err = 1e3 * ($f - slow)
   let resmv = 1e3 * $f
-  echo "residue_$label[$&k]_mv = $&resmv"
-  echo "error_$label[$&k]_mv = $&err"
-  if abs(err) gt worst
-    let worst = abs(err)
+  echo "residue_mv_$name = $&resmv"
+  echo "error_mv_$name = $&err"
+  let size = abs(err)
+  if size gt $worst
+    set worst = "$&size"
   end
-  let k = k + 1
+  let next = $k + 1
+  set k = "$&next"
 end
-echo "error_mv = $&worst"
+echo "error_mv = $worst"
 .endc
 .end

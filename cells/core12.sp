@@ -25,4 +25,43 @@ xcap1 x1p x1n b1pa b1pb b1pf b1na b1nb b1nf mdac_units
 xmdac2 oap oan x2p x2n oap oan ga2p ga2n ga1p ga1n p1 p1b p2e h2 l2
 + b2pa b2pb b2pf b2na b2nb b2nf vrefp vrefn vcmi vpump vdda vssa mdac_boot wsa=4u wsf=8u wfb=8u wrn=4u wrp=8u wrs=6u
 xcap2 x2p x2n b2pa b2pb b2pf b2na b2nb b2nf mdac_units
+* estimated wire loads, 2 fF per 10 um of route; they go once the core is drawn
+cwx1p x1p vssa 20f  $ 100 um over the unit array to OTA-A
+cwx1n x1n vssa 20f
+cwx2p x2p vssa 20f
+cwx2n x2n vssa 20f
+cwoap oap vssa 20f
+cwoan oan vssa 20f
+cwvinp vinp vssa 10f
+cwvinn vinn vssa 10f
+cwvrefp vrefp vssa 20f
+cwvrefn vrefn vssa 20f
+cwgip gip vssa 4f  $ 20 um from booster to switch gates
+cwgin gin vssa 4f
+cwga1p ga1p vssa 4f
+cwga1n ga1n vssa 4f
+cwga2p ga2p vssa 4f
+cwga2n ga2n vssa 4f
+cwb1pa b1pa vssa 10f  $ 50 um over the array for a Cs half
+cwb1pb b1pb vssa 10f
+cwb1pf b1pf vssa 20f  $ 100 um for the 14 Cf units
+cwb1na b1na vssa 10f
+cwb1nb b1nb vssa 10f
+cwb1nf b1nf vssa 20f
+cwb2pa b2pa vssa 10f
+cwb2pb b2pb vssa 10f
+cwb2pf b2pf vssa 20f
+cwb2na b2na vssa 10f
+cwb2nb b2nb vssa 10f
+cwb2nf b2nf vssa 20f
+
+* clock inputs, 5 fF each
+cwp1 p1 vssa 35f  $ BIAS, CMFB, four boosters, MDAC2
+cwp1b p1b vssa 35f
+cwp2 p2 vssa 20f  $ CMFB, two boosters, MDAC1
+cwp2b p2b vssa 20f
+cwp1e p1e vssa 5f
+cwp2e p2e vssa 5f
+cwsela sela vssa 5f
+cwselb selb vssa 5f
 .ends core12

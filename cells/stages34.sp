@@ -24,4 +24,30 @@ xmdac4 outp outn x4p x4n outp outn g2p g2n g1p g1n p1 p1b p2e s4hi s4lo
 xcap4 x4p x4n b4pa b4pb b4pf b4na b4nb b4nf mdac_caps cs_side=7.07u cf_side=7.07u
 xc4h outp outn th tl ste s4hi s4hib vdda vssa comparator
 xc4l outp outn tl th ste s4lo s4lob vdda vssa comparator
+
+* estimated wire loads, 2 fF per 10 um of route
+cwx3p x3p vssa 10f
+cwx3n x3n vssa 10f
+cwx4p x4p vssa 10f
+cwx4n x4n vssa 10f
+cwoutp outp vssa 20f
+cwoutn outn vssa 20f
+cwvrefp vrefp vssa 20f
+cwvrefn vrefn vssa 20f
+cwg1p g1p vssa 4f
+cwg1n g1n vssa 4f
+cwg2p g2p vssa 4f
+cwg2n g2n vssa 4f
+
+* clock inputs, 5 fF each
+cwp1 p1 vssa 20f  $ CMFB, two boosters, MDAC4
+cwp1b p1b vssa 20f
+cwp2 p2 vssa 20f  $ CMFB, two boosters, MDAC3
+cwp2b p2b vssa 20f
+cwp1e p1e vssa 5f
+cwp2e p2e vssa 5f
+cwsto sto vssa 10f  $ two comparators
+cwste ste vssa 10f
+cwsela sela vssa 5f
+cwselb selb vssa 5f
 .ends stages34

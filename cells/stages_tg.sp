@@ -20,4 +20,26 @@ xmdace outp outn xep xen outp outn p2 p2b p1 p1b p2e sehi selo
 xcape xep xen bepa bepb bepf bena benb benf mdac_caps cs_side={cside} cf_side={cside}
 xceh outp outn th tl ste sehi sehib vdda vssa comparator
 xcel outp outn tl th ste selo selob vdda vssa comparator
+
+* estimated wire loads, 2 fF per 10 um of route
+cwxop xop vssa 10f
+cwxon xon vssa 10f
+cwxep xep vssa 10f
+cwxen xen vssa 10f
+cwoutp outp vssa 20f
+cwoutn outn vssa 20f
+cwvrefp vrefp vssa 20f
+cwvrefn vrefn vssa 20f
+
+* clock inputs, 5 fF each
+cwp1 p1 vssa 15f  $ CMFB, both MDACs
+cwp1b p1b vssa 15f
+cwp2 p2 vssa 15f
+cwp2b p2b vssa 15f
+cwp1e p1e vssa 5f
+cwp2e p2e vssa 5f
+cwsto sto vssa 10f  $ two comparators
+cwste ste vssa 10f
+cwsela sela vssa 5f
+cwselb selb vssa 5f
 .ends stages_tg

@@ -127,6 +127,22 @@ def sine_amplitude(values, cycles):
     return 2 * math.hypot(in_phase, quadrature) / count
 
 
+def sine_fit(values, cycles):
+    """Least-squares sine at the record's own bin, with offset. Returns the amplitude,
+    the RMS of what the sine leaves, and the SNDR in dB."""
+    count = len(values)
+    mean = sum(values) / count
+    angles = [2 * math.pi * cycles * k / count for k in range(count)]
+    cosine = 2 * sum((v - mean) * math.cos(a) for v, a in zip(values, angles)) / count
+    sine = 2 * sum((v - mean) * math.sin(a) for v, a in zip(values, angles)) / count
+    fitted = [mean + cosine * math.cos(a) + sine * math.sin(a) for a in angles]
+    rms = math.sqrt(sum((v - f) ** 2 for v, f in zip(values, fitted)) / count)
+    amplitude = math.hypot(cosine, sine)
+    if rms == 0:
+        raise RecordError("the record fits a sine exactly, which no quantized record can")
+    return amplitude, rms, 20 * math.log10(amplitude / math.sqrt(2) / rms)
+
+
 def evaluate(wave_path, log_path, vdd, cycles, length, amplitude):
     times, vin, gate, vcap = read_wave(wave_path)
     samples, named = read_log(log_path)
@@ -160,7 +176,8 @@ def evaluate(wave_path, log_path, vdd, cycles, length, amplitude):
     error, gain, _ = best_fit_error(codes, [ideal_code(value) for value in sampled])
     if gain <= 0:
         raise RecordError("the output code falls as the input rises")
-    figures = {"error_lsb": error, "fit_gain": gain, "aperture_ps": delay * 1e12,
+    _, rms, sndr = sine_fit(codes, cycles)
+    figures = {"error_lsb": error, "rms_lsb": rms, "sndr_db": sndr, "fit_gain": gain, "aperture_ps": delay * 1e12,
                "record_first_sample": indices[0]}
     figures.update(named)
     return figures

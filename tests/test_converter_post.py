@@ -82,6 +82,29 @@ class ConverterPostTest(unittest.TestCase):
         figures = self.run_record(code_of=code_of)
         self.assertGreater(figures["error_lsb"], 2.0)
 
+    def test_sine_fit_of_a_known_record(self):
+        # a -1 dBFS sine of 322.7 LSB RMS with an added square wave of 1 LSB RMS
+        codes = [456.3 * math.sin(2 * math.pi * 29 * k / 64 + 0.3) + 512 + (1 if k % 2 else -1) for k in range(64)]
+        amplitude, rms, sndr = post.sine_fit(codes, 29)
+        self.assertAlmostEqual(amplitude, 456.3, delta=0.01)
+        self.assertAlmostEqual(rms, 1.0, delta=0.01)
+        self.assertAlmostEqual(sndr, 50.17, delta=0.02)
+
+    def test_sine_fit_takes_its_own_bin(self):
+        codes = [456.3 * math.sin(2 * math.pi * 29 * k / 64) + 512 for k in range(64)]
+        self.assertGreater(post.sine_fit(codes, 27)[1], 300)
+
+    def test_record_rms_error_and_sndr(self):
+        figures = self.run_record()
+        self.assertLess(figures["rms_lsb"], 0.15)
+        self.assertGreater(figures["sndr_db"], 67)
+
+        def code_of(index, vin):
+            return round((vin / 0.8 * 1024 + 512) * 4) + (8 if index % 2 else -8)
+        figures = self.run_record(code_of=code_of)
+        self.assertAlmostEqual(figures["rms_lsb"], 2.0, delta=0.05)
+        self.assertAlmostEqual(figures["sndr_db"], 44.1, delta=0.1)
+
     def test_inverted_output_fails(self):
         with self.assertRaises(post.RecordError):
             self.run_record(code_of=lambda index, vin: round((-vin / 0.8 * 1024 + 512) * 4))
