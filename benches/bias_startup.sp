@@ -15,7 +15,7 @@ rck ckr ck 200
 bckb ckbr 0 v = v(vdda)*(1-v(clkn))
 rckb ckbr ckb 200
 
-xb vbn vcn vcp vbp vcmi vpump ck ckb vdda 0 bias
+xb vbn vcn vcn vcp vbp vcmi vpump ck ckb vdda 0 bias
 
 * gate loads of OTA-A to -D (1 + 1/2 + 1/4 + 1/8 of OTA-A's)
 xlbn vbn 0 cap_cmim w=30u l=30u

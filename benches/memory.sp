@@ -17,7 +17,7 @@ vinn inns 0 pwl(0 0.6 {tc+tper} 0.6 {tc+tper+0.2n} {0.6-prev*vfs} {tc+2*tper} {0
 rinn inns vinn 50
 
 .options method=gear reltol=1e-4 rshunt=1e11 klu
-.save v(xfront.oap) v(xfront.oan) v(p1e) v(p2e) v(sela) v(vdda) v(xfront.xcore.xota.gca1) v(xfront.xcore.xota.gca2)
+.save v(xfront.oap) v(xfront.oan) v(p1e) v(p2e) v(sela) v(vdda) v(xfront.xcore.gca1) v(xfront.xcore.gca2)
 .tran 0.2n {5n+5*tper}
 
 .control
@@ -37,8 +37,8 @@ set r2p = "$&r2plus"
 * pair a's cascode gates after the select of sample 3's amplification phase
 meas tran tsel when v(sela)=vh rise=4
 meas tran tend when v(p2e)=vh fall=5
-meas tran gfinal find v(xfront.xcore.xota.gca1) at=tend
-let away = abs(v(xfront.xcore.xota.gca1) - gfinal) gt 1m
+meas tran gfinal find v(xfront.xcore.gca1) at=tend
+let away = abs(v(xfront.xcore.gca1) - gfinal) gt 1m
 let inside = (time gt tsel) * (time lt tend)
 let tlast = vecmax(away * inside * time)
 let gate_ns = 1e9 * (tlast - tsel)

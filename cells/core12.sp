@@ -2,10 +2,10 @@
 .subckt core12 vinp vinn oap oan ga1p ga1n vrefp vrefn vcm p1 p1b p2 p2b p1e p2e sela selb
 + h1 l1 h2 l2 vbn vcn vcp vbp vcmi vpump vdda vssa
 
-xbias vbn vcn vcp vbp vcmi vpump p1 p1b vdda vssa bias
+xbias vbn vcn vcn vcp vbp vcmi vpump p1 p1b vdda vssa bias
 
 * OTA-A; the summing node of each side feeds the opposite input
-xota x1n x1p x2n x2p oap oan vcmfb sela selb vbn vcn vcp vdda vssa ota k=1  $ k = 1, stages 1 and 2 sample 650 fF a side
+xota x1n x1p x2n x2p oap oan vcmfb sela selb vbn vcn vcp gca1 gca1 gca2 gca2 gcb1 gcb1 gcb2 gcb2 vdda vssa ota k=1  $ k = 1, stages 1 and 2 sample 650 fF a side
 xcmfb oap oan vcmfb vcm vbp p1 p1b p2 p2b vdda vssa cmfb k=1  $ k follows its OTA
 
 * boosters: input in phase 1, OTA-A output in both phases

@@ -1,6 +1,7 @@
 * Shared telescopic OTA with two selectable input pairs and gain-boosted N cascodes
 
-.subckt ota inpa inna inpb innb outp outn vcmfb sela selb vbn vcn vcp vdda vssa k=1 wc=80 lc=0.5 wbt=4 lbt=0.5 wbk=4 lbk=1 wl=160 ll=0.35 wp=400 lp=0.35
+.subckt ota inpa inna inpb innb outp outn vcmfb sela selb vbn vcn vcp
++ boosta1 gca1 boosta2 gca2 boostb1 gcb1 boostb2 gcb2 vdda vssa k=1 wc=80 lc=0.5 wbt=4 lbt=0.5 wbk=4 lbk=1 wl=160 ll=0.35 wp=400 lp=0.35
 
 * tail and source switches
 xtail tail vbn vssa vssa sg13_lv_nmos w={120u*k} l=1u ng={max(1,floor(12*k+0.5))}  $ 20 times xref in BIAS, L = 1 um like the reference
@@ -30,19 +31,21 @@ xpcn outn vcp yn vdda sg13_lv_pmos w={wp*1u*k} l={lp*1u} ng={max(1,floor(wp/10*k
 * cascode boosters of pair a
 * Each booster is a PMOS common-source stage from the switched supply ba.
 * vcn is one booster Vsg above the wanted pair drain voltage, so the
-* booster holds da1 and da2 there.
+* booster holds da1 and da2 there. Each booster output and the cascode gate
+* it drives are separate ports, joined in every parent, so that a testbench
+* can break the booster loop between them.
 xbsa ba selan vcn vdda sg13_lv_pmos w={max(1u,12u*k)} l=0.13u  $ minimum L, negligible drop at the boosters' current
-xbta1 gca1 da1 ba vdda sg13_lv_pmos w={wbt*1u*k} l={lbt*1u} ng={max(1,floor(8*k+0.5))}  $ near the density of xcnd in BIAS, L = 0.5 um keeps the gain at swing
-xbta2 gca2 da2 ba vdda sg13_lv_pmos w={wbt*1u*k} l={lbt*1u} ng={max(1,floor(8*k+0.5))}  $ as xbta1
-xbka1 gca1 vbn vssa vssa sg13_lv_nmos w={wbk*1u*k} l={lbk*1u} ng={max(1,floor(8*k+0.5))}  $ about 1/30 of the tail current
-xbka2 gca2 vbn vssa vssa sg13_lv_nmos w={wbk*1u*k} l={lbk*1u} ng={max(1,floor(8*k+0.5))}  $ as xbka1
+xbta1 boosta1 da1 ba vdda sg13_lv_pmos w={wbt*1u*k} l={lbt*1u} ng={max(1,floor(8*k+0.5))}  $ near the density of xcnd in BIAS, L = 0.5 um keeps the gain at swing
+xbta2 boosta2 da2 ba vdda sg13_lv_pmos w={wbt*1u*k} l={lbt*1u} ng={max(1,floor(8*k+0.5))}  $ as xbta1
+xbka1 boosta1 vbn vssa vssa sg13_lv_nmos w={wbk*1u*k} l={lbk*1u} ng={max(1,floor(8*k+0.5))}  $ about 1/30 of the tail current
+xbka2 boosta2 vbn vssa vssa sg13_lv_nmos w={wbk*1u*k} l={lbk*1u} ng={max(1,floor(8*k+0.5))}  $ as xbka1
 
 * cascode boosters of pair b
 xbsb bb selbn vcn vdda sg13_lv_pmos w={max(1u,12u*k)} l=0.13u  $ as xbsa
-xbtb1 gcb1 db1 bb vdda sg13_lv_pmos w={wbt*1u*k} l={lbt*1u} ng={max(1,floor(8*k+0.5))}  $ as xbta1
-xbtb2 gcb2 db2 bb vdda sg13_lv_pmos w={wbt*1u*k} l={lbt*1u} ng={max(1,floor(8*k+0.5))}  $ as xbta1
-xbkb1 gcb1 vbn vssa vssa sg13_lv_nmos w={wbk*1u*k} l={lbk*1u} ng={max(1,floor(8*k+0.5))}  $ as xbka1
-xbkb2 gcb2 vbn vssa vssa sg13_lv_nmos w={wbk*1u*k} l={lbk*1u} ng={max(1,floor(8*k+0.5))}  $ as xbka1
+xbtb1 boostb1 db1 bb vdda sg13_lv_pmos w={wbt*1u*k} l={lbt*1u} ng={max(1,floor(8*k+0.5))}  $ as xbta1
+xbtb2 boostb2 db2 bb vdda sg13_lv_pmos w={wbt*1u*k} l={lbt*1u} ng={max(1,floor(8*k+0.5))}  $ as xbta1
+xbkb1 boostb1 vbn vssa vssa sg13_lv_nmos w={wbk*1u*k} l={lbk*1u} ng={max(1,floor(8*k+0.5))}  $ as xbka1
+xbkb2 boostb2 vbn vssa vssa sg13_lv_nmos w={wbk*1u*k} l={lbk*1u} ng={max(1,floor(8*k+0.5))}  $ as xbka1
 
 * pair a select
 * The clamps and the booster supply switch share selan, so on its falling

@@ -2,7 +2,7 @@
 .subckt stages34 inp inn gip gin outp outn p1 p1b p2 p2b p1e p2e sto ste sela selb
 + vbn vcn vcp vbp vcmi vpump vrefp vrefn vcm th tl s3hi s3lo s4hi s4lo vdda vssa
 
-xota x3n x3p x4n x4p outp outn vcmfb sela selb vbn vcn vcp vdda vssa ota k=0.5  $ k = 1/2, stages 3 and 4 sample 300 fF a side
+xota x3n x3p x4n x4p outp outn vcmfb sela selb vbn vcn vcp gca1 gca1 gca2 gca2 gcb1 gcb1 gcb2 gcb2 vdda vssa ota k=0.5  $ k = 1/2, stages 3 and 4 sample 300 fF a side
 xcmfb outp outn vcmfb vcm vbp p1 p1b p2 p2b vdda vssa cmfb k=0.5
 
 * boosters on OTA-B's output; stage 3 samples through gip and gin of the stage before

@@ -4,7 +4,7 @@
 + vbn vcn vcp vbp vcmi vpump vrefp vrefn vcm th tl sohi solo sehi selo vdda vssa
 + k=0.25 cside=5u wsa=1u wrs=0.5u
 
-xota xon xop xen xep outp outn vcmfb sela selb vbn vcn vcp vdda vssa ota k={k}
+xota xon xop xen xep outp outn vcmfb sela selb vbn vcn vcp gca1 gca1 gca2 gca2 gcb1 gcb1 gcb2 gcb2 vdda vssa ota k={k}
 xcmfb outp outn vcmfb vcm vbp p1 p1b p2 p2b vdda vssa cmfb k={k}
 
 * odd stage

@@ -37,10 +37,13 @@ Port lists
 ============  ================================================================
 Cell          Ports (in order) and parameters
 ============  ================================================================
-bias          ``vbn vcn vcp vbp vcmi vpump ck ckb vdda vssa``
+bias          ``vbn vcn vcnbuf vcp vbp vcmi vpump ck ckb vdda vssa``; the
+              parent joins vcnbuf (vcn buffer output) to vcn
 ota           ``inpa inna inpb innb outp outn vcmfb sela selb vbn vcn vcp
+              boosta1 gca1 boosta2 gca2 boostb1 gcb1 boostb2 gcb2
               vdda vssa`` with ``k`` (1, 1/2, 1/4, 1/8 for OTA-A to -D);
-              outp - outn = +A (inp - inn) through the selected pair
+              outp - outn = +A (inp - inn) through the selected pair; the
+              parent joins each booster output to the cascode gate after it
 cmfb          ``outp outn vcmfb vcm vbp p1 p1b p2 p2b vdda vssa`` with ``k``
 boot          ``in g ck ckb vdda vssa``; g is in + VDDA while ck is high and
               0 while it is low

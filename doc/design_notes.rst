@@ -130,6 +130,39 @@ DC gain below 54 dB
    gates are pulled to ground as before. The gain is 57.3 to 63.5 dB over
    corners and 48.5 dB at swing at ss_hot.
 
+Booster loop slower than the MDAC loop (open)
+   The booster loop must cross over above the MDAC loop (beta x GBW). In
+   ota_ac on the schematic it crosses under it at OTA-A pair b at tt (0.99),
+   ss_cold (0.84, 86.7 against 103.5 MHz) and ff_cold (0.99), and at ss_cold
+   pairs b of OTA-B and OTA-C fall under as well. Pair b drives stage 3's
+   300 fF instead of stage 2's 650 fF, so its MDAC loop is the fastest. The
+   booster loop crosses near 0.85 gm/(2 pi C), with 80 uS at 6.6 uA at tt
+   and 64 uS at 3.9 uA at ss_cold into about 100 fF at the cascode gate,
+   where most of the cascode's 125 fF of Cgs is bootstrapped by the 0.85
+   gain from gate to source. The booster sink mirrors xref, but its 0.5 um
+   fingers have a threshold 17 mV (tt) to 30 mV (ss_cold) above xref's
+   single 6 um finger, so the sink carries 82 % of its mirror ratio at tt
+   and 58 % at ss_cold, while the input pair keeps its 2.0 mS. The upper
+   side has room: the unboosted amplifier's second pole, at the cascode
+   sources, lies 11 to 17 times above the booster crossover, and the booster
+   loops keep 87 to 97 degrees of margin. About 1.8 times the booster gm at
+   ss_cold would place the booster at 1.5 times pair b's crossover, for
+   example with sinks drawn at xref's finger width and booster width and
+   current doubled, and then xcns and the replica xcnd in BIAS must follow
+   the new booster current. The OTA is not resized yet, because the drawn
+   core fixes its sizes.
+
+OTA-A offset at 3 sigma (open)
+   ota_offset at tt over 30 fixed-seed samples gives 4.12 mV at 3 sigma
+   through pair a (sigma 1.37 mV) and 3.51 mV through pair b (sigma 1.13
+   mV), against 4 mV. Thirty samples fix each sigma to about 13 %, so both
+   pairs agree with one sigma near 1.25 mV. In a separate run we regressed
+   each sample's offset on its device thresholds: about 1.0 mV of sigma
+   comes from the input pair and 0.3 to 0.6 mV from the PMOS load, whose gm
+   equals the pair's (2.0 mS), so its threshold difference enters at nearly
+   full weight. A larger input pair, or a load at lower gm/Id, would bring
+   it down, and the load's lower gm/Id costs swing window at ss.
+
 Slow cascode gates after a pair change (open)
    During the select overlap the newly selected pair's drains sit near the
    tail voltage, close to the booster's target, so the booster barely

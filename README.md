@@ -35,14 +35,19 @@ ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
 | OTA-A gain at +-0.2 V of swing per side (plan, no row) | 48 dB | 59.6 | 48.3 | 59.4 | 62.7 | `ota_ac` |
 | MDAC loop phase margin, least of all (ota_phase_margin) | at least 60 deg | 83.7 | 84.2 | 85.5 | 82.9 | `ota_ac` |
 | CMFB loop phase margin, least of all (ota_cm_phase_margin) | at least 45 deg | 91.4 | 91.0 | 87.1 | 91.7 | `ota_ac` |
+| Booster loop phase margin, least of all, differential and common mode (ota_booster_phase_margin) | at least 45 deg | 87.7 | 89.3 | 88.3 | 87.0 | `ota_ac` |
+| Booster crossover over MDAC loop crossover, least of all (ota_booster_above_loop) | at least 1 | **0.99** | 1.01 | **0.84** | **0.99** | `ota_ac` |
+| Unboosted second pole over booster crossover, least of all (ota_booster_below_pole) | at least 1 | 11.7 | 12.2 | 13.4 | 11.0 | `ota_ac` |
+| vcn buffer loop phase margin (vcn_buffer_phase_margin) | at least 45 deg | 95.8 | 99.6 | 95.5 | 95.0 | `ota_ac` |
+| OTA-A offset, 3 sigma of 30 seeds, pair a / b (ota_a_offset_pair_a, ota_a_offset_pair_b) | within +-4 mV | **4.12** / -3.51 | | | | `ota_offset` |
 | BIAS start-up, worst of 1 and 100 us ramps (bias_startup) | at most 2 us | 0.18 | 0.45 | 0.86 | 0.23 | `bias_startup` |
 | Stage-1 settling error in 22 ns (settling) | at most 0.25 mV | 0.19 | 0.10 | 0.039 | **0.28** | `settle` |
 | Stage-2 memory of the previous residue (memory) | at most 0.25 mV | 0.021 | 0.18 | **0.37** | 0.011 | `memory` |
 | Comparator offset, 3 sigma of 30 seeds (comparator_offset) | within +-60 mV | 41.5 | 44.7 | 42.4 | 39.8 | `comparator` |
 | Back-end self-check failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | | `logic` (Icarus) |
 
-Bold figures miss their limit. The comparator figure is the worst side of
-mean +- 3 sigma. The converter record also prints the step
+Bold figures miss their limit. The comparator and OTA-A offset figures are
+the worst side of mean +- 3 sigma. The converter record also prints the step
 weights that calibration measured beside the nominal ones (stage 1: 804 and
 804 quarter counts against 815; stage 2: 434 and 435 against 439, at tt).
 
