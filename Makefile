@@ -3,13 +3,16 @@ VVP      ?= vvp
 NGSPICE  ?= ngspice
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+MAGIC    ?= magic
+KLAYOUT  ?= klayout
+MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS     ?= $(shell nproc)
 
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 TIMED = bash -c 'start=$$(date +%s); "$$@"; status=$$?; echo "time: $$(( $$(date +%s) - start )) s for $$*"; exit $$status' --
 
-.PHONY: all cosim converter slice strobe-sweep test test-units test-backend test-cosim signoff
+.PHONY: all cosim converter slice strobe-sweep layout test test-units test-backend test-cosim signoff
 
 all: cosim
 
@@ -42,6 +45,20 @@ slice: cosim
 # strobe-delay sweep of stage 3, outside CI
 strobe-sweep:
 	for corner in tt ss_cold; do $(TIMED) $(SIGNOFF) sim sweeps/strobe.toml strobe_sweep --corner $$corner || exit 1; done
+
+# drawn cells of the stage 1-2 core. Magic exits 0 after an error at the script's
+# top level, so the output is removed first and must exist afterwards.
+layout: $(BUILD)/layout/mdac_units.gds
+
+$(BUILD)/layout/mdac_units.gds: layout/core12.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/core12.log 2>&1 || { tail -n 20 $(@D)/core12.log; exit 1; }
+	test -s $@ || { tail -n 20 $(@D)/core12.log; exit 1; }
+
+# picture of the unit array for doc/layout.rst
+doc/mdac_units.png: $(BUILD)/layout/mdac_units.gds layout/snapshot.py
+	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$< -rd cell=mdac_units -rd png=$@
 
 test-units:
 	$(TIMED) $(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

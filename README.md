@@ -51,21 +51,23 @@ reasons in `signoff/pending`.
 
 ## Using it
 
-The two make targets below do all the set-up on a fresh machine:
+The first two make targets below do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make converter` | builds the back end for ngspice's d_cosim and runs the whole converter at typical (calibration, then the 64-sample record), printing its figures |
 | `make test` | unit tests of the measurement scripts, the back end's Icarus bench, the d_cosim smoke deck, and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the stage 1-2 core's cells in Magic into `build/layout/` (so far the MDAC unit array, `mdac_units.gds`) |
 | `python3 scripts/cpu_account.py -- COMMAND` | runs the command, passes its exit status through and ends with its CPU minutes per signoff bench (over corners and samples), for the fault reruns and in total (`cpu: total`) |
 
 `.ci/run` installs what the project uses and runs `make test` under `scripts/cpu_account.py`.
 
 The project needs `signoff`, the sign-off tool of this design environment, with
 ngspice 45 (with d_cosim), Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a `SIGNOFF PASS` verdict is signed off. Every figure that is
-not met yet, and every block, bench or fault that is not built yet, is listed
-with its reason in `signoff/pending`, which CI prints.
+`$PDK_ROOT`, and Magic and KLayout for `make layout`. Only a `SIGNOFF PASS`
+verdict is signed off. Every figure that is not met yet, and every block, bench
+or fault that is not built yet, is listed with its reason in `signoff/pending`,
+which CI prints.
 
 ## Layout of the repository
 
@@ -78,5 +80,6 @@ with its reason in `signoff/pending`, which CI prints.
 | `scripts/` | measurements on the converter record |
 | `tests/` | unit tests, the back end's bench and the d_cosim smoke deck |
 | `sweeps/` | the strobe-delay sweep, run outside CI by `make strobe-sweep` |
-| `doc/` | block ports, design review, design notes, strobe-delay sweep |
+| `layout/` | the Magic script that draws the stage 1-2 core, and the picture script for the documents |
+| `doc/` | block ports, design review, design notes, strobe-delay sweep, layout |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
