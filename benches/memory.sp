@@ -1,42 +1,65 @@
 * memory: stage-2 residue shift after an opposite full-scale previous sample
 .include stage12.inc
 
-.param thigh=26.5n tlow=23.5n tper={thigh+tlow}
+* The clock period stays 50 ns, and its low time is set so that the
+* amplification phase lasts exactly 22 ns at the corner (see the control block).
+.param tlow=23.5n thigh={50n-tlow} tper=50n
 .param vfs=0.198 prev=1 xin=0
 .param tc={5n+thigh+tlow/2}
 
 vclk clks 0 pulse(0 {vdd} 5n 100p 100p {thigh-100p} {tper})
 rclk clks clk 50
 
-* samples 0 and 1 at zero, sample 2 at prev times full scale, sample 3 at xin, then zero
-vinp inps 0 pwl(0 0.6 {tc+tper} 0.6 {tc+tper+0.2n} {0.6+prev*vfs} {tc+2*tper} {0.6+prev*vfs}
-+ {tc+2*tper+0.2n} {0.6+xin*vfs} {tc+3*tper} {0.6+xin*vfs} {tc+3*tper+0.2n} 0.6)
+* Samples 0 to 5 at zero, sample 6 at prev times full scale, sample 7 at xin,
+* then zero. Sample 7 is late enough that the CMFB, the pump and vcn have left
+* their start values behind.
+vinp inps 0 pwl(0 0.6 {tc+5*tper} 0.6 {tc+5*tper+0.2n} {0.6+prev*vfs} {tc+6*tper} {0.6+prev*vfs}
++ {tc+6*tper+0.2n} {0.6+xin*vfs} {tc+7*tper} {0.6+xin*vfs} {tc+7*tper+0.2n} 0.6)
 rinp inps vinp 50
-vinn inns 0 pwl(0 0.6 {tc+tper} 0.6 {tc+tper+0.2n} {0.6-prev*vfs} {tc+2*tper} {0.6-prev*vfs}
-+ {tc+2*tper+0.2n} {0.6-xin*vfs} {tc+3*tper} {0.6-xin*vfs} {tc+3*tper+0.2n} 0.6)
+vinn inns 0 pwl(0 0.6 {tc+5*tper} 0.6 {tc+5*tper+0.2n} {0.6-prev*vfs} {tc+6*tper} {0.6-prev*vfs}
++ {tc+6*tper+0.2n} {0.6-xin*vfs} {tc+7*tper} {0.6-xin*vfs} {tc+7*tper+0.2n} 0.6)
 rinn inns vinn 50
 
-.options method=gear reltol=1e-4 rshunt=1e11 klu
-.save v(xfront.oap) v(xfront.oan) v(p1e) v(p2e) v(sela) v(vdda) v(xfront.xcore.gca1) v(xfront.xcore.gca2)
-.tran 0.2n {5n+5*tper}
+.options method=gear reltol=1e-4 rshunt=1e11 gmin=1e-11 klu
+.save v(xfront.oap) v(xfront.oan) v(p1e) v(p2e) v(p2) v(sela) v(vdda) v(xfront.xcore.gca1)
+.tran 0.2n 110n
 
 .control
 set num_threads=1
+
+* phase length: two cycles at the nominal duty, then the low time that gives 22 ns
 run
-let res = v(xfront.oap) - v(xfront.oan)
 let half = 0.5 * v(vdda)
 meas tran vh find half at=1n
+meas tran amp0 trig v(p2) val=vh rise=2 targ v(p2e) val=vh fall=3
+let low = 23.5n + 22n - amp0
+set low = "$&low"
+alterparam tlow = $low
 
-* p2e falls once as CLK first rises, so phase k of either kind ends at fall k + 2 of p2e
-* and k + 1 of p1e; sample 3's residues are taken there
-meas tran r1plus find res when v(p2e)=vh fall=5
-meas tran r2plus find res when v(p1e)=vh fall=5
-set r1p = "$&r1plus"
-set r2p = "$&r2plus"
+* p2e falls once as CLK first rises, so phase k of either kind ends at fall k + 2
+* of p2e and k + 1 of p1e; sample 7's residues are taken there
+set k = 1
+foreach level 1 -1
+  alterparam prev = $level
+  reset
+  tran 0.2n 457n
+  let res = v(xfront.oap) - v(xfront.oan)
+  let half = 0.5 * v(vdda)
+  meas tran vh find half at=1n
+  meas tran amp trig v(p2) val=vh rise=8 targ v(p2e) val=vh fall=9
+  meas tran r1 find res when v(p2e)=vh fall=9
+  meas tran r2 find res when v(p1e)=vh fall=9
+  set r1_$k = "$&r1"
+  set r2_$k = "$&r2"
+  set amp_ns = "$&amp"
+  set k = 2
+end
+let ampns = 1e9 * $amp_ns
+echo "amp_ns = $&ampns"
 
-* pair a's cascode gates after the select of sample 3's amplification phase
-meas tran tsel when v(sela)=vh rise=4
-meas tran tend when v(p2e)=vh fall=5
+* pair a's cascode gates after the select of sample 7's amplification phase
+meas tran tsel when v(sela)=vh rise=8
+meas tran tend when v(p2e)=vh fall=9
 meas tran gfinal find v(xfront.xcore.gca1) at=tend
 let away = abs(v(xfront.xcore.gca1) - gfinal) gt 1m
 let inside = (time gt tsel) * (time lt tend)
@@ -44,16 +67,8 @@ let tlast = vecmax(away * inside * time)
 let gate_ns = 1e9 * (tlast - tsel)
 echo "cascode_gate_ns = $&gate_ns"
 
-alterparam prev=-1
-reset
-run
-let res = v(xfront.oap) - v(xfront.oan)
-let half = 0.5 * v(vdda)
-meas tran vh find half at=1n
-meas tran r1minus find res when v(p2e)=vh fall=5
-meas tran r2minus find res when v(p1e)=vh fall=5
-let shift = 1e3 * abs($r2p - r2minus)
-let shift1 = 1e3 * abs($r1p - r1minus)
+let shift = 1e3 * abs($r2_1 - $r2_2)
+let shift1 = 1e3 * abs($r1_1 - $r1_2)
 echo "stage1_shift_mv = $&shift1"
 echo "shift_mv = $&shift"
 .endc

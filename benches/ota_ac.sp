@@ -1,6 +1,6 @@
 OTA-A to -D open-loop gain and the margins of the MDAC, CMFB, booster and vcn buffer loops
 
-.options method=gear reltol=1e-4 itl1=400
+.options method=gear reltol=1e-4 itl1=400 gmin=1e-11
 .func cside(c) '(sqrt(0.0256+6*c)-0.16)/3*1e-6'
 
 * Bench-side copy of OTA-A without pair b, to compare the gain with the idle pair in place
@@ -17,13 +17,13 @@ xldp yp vcmfb vdda vdda sg13_lv_pmos w={160u*k} l=0.35u ng={max(1,floor(16*k+0.5
 xldn yn vcmfb vdda vdda sg13_lv_pmos w={160u*k} l=0.35u ng={max(1,floor(16*k+0.5))}
 xpcp outp vcp yp vdda sg13_lv_pmos w={400u*k} l=0.35u ng={max(1,floor(40*k+0.5))}
 xpcn outn vcp yn vdda sg13_lv_pmos w={400u*k} l=0.35u ng={max(1,floor(40*k+0.5))}
-xbsa ba selan vcn vdda sg13_lv_pmos w={max(1u,12u*k)} l=0.13u
-xbta1 gca1 da1 ba vdda sg13_lv_pmos w={4u*k} l=0.5u ng={max(1,floor(8*k+0.5))}
-xbta2 gca2 da2 ba vdda sg13_lv_pmos w={4u*k} l=0.5u ng={max(1,floor(8*k+0.5))}
-xbka1 gca1 vbn vssa vssa sg13_lv_nmos w={4u*k} l=1u ng={max(1,floor(8*k+0.5))}
-xbka2 gca2 vbn vssa vssa sg13_lv_nmos w={4u*k} l=1u ng={max(1,floor(8*k+0.5))}
-xinvap selan sela vdda vdda sg13_lv_pmos w=2u l=0.13u
-xinvan selan sela vssa vssa sg13_lv_nmos w=1u l=0.13u
+xbsa ba selan vcn vdda sg13_lv_pmos w={max(1u,24u*k)} l=0.13u
+xbta1 gca1 da1 ba vdda sg13_lv_pmos w={12u*k} l=0.5u ng={max(1,floor(8*k+0.5))}
+xbta2 gca2 da2 ba vdda sg13_lv_pmos w={12u*k} l=0.5u ng={max(1,floor(8*k+0.5))}
+xbka1 gca1 vbn vssa vssa sg13_lv_nmos w={4u*k} l=1u
+xbka2 gca2 vbn vssa vssa sg13_lv_nmos w={4u*k} l=1u
+xinvap selan sela vdda vdda sg13_lv_pmos w=4u l=0.13u
+xinvan selan sela vssa vssa sg13_lv_nmos w=2u l=0.13u
 xgan1 gca1 selan vssa vssa sg13_lv_nmos w={max(0.5u,4u*k)} l=0.13u
 xgan2 gca2 selan vssa vssa sg13_lv_nmos w={max(0.5u,4u*k)} l=0.13u
 xcla1 da1 selan vssa vssa sg13_lv_nmos w={max(0.5u,2u*k)} l=0.13u

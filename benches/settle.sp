@@ -1,10 +1,11 @@
 * settle: stage-1 residue error at the end of a 22 ns amplification phase
 .include stage12.inc
 
-* The low phase is 23.5 ns, so the amplification phase is 22 ns. A reference
-* run stretches only the measured phase, so it shares that phase's history:
-* the clock stops after npulse cycles and resumes stretch later.
-.param thigh=26.5n tlow=23.5n tper={thigh+tlow}
+* The clock period stays 50 ns, and its low time is set so that the
+* amplification phase lasts exactly 22 ns at the corner. A reference run
+* stretches only the measured phase, so it shares that phase's history: the
+* clock stops after npulse cycles and resumes stretch later.
+.param tlow=23.5n thigh={50n-tlow} tper=50n
 .param npulse=9 stretch=0
 .param vfs=0.198 tc={5n+thigh+tlow/2}
 .param vdac=0.0505
@@ -24,13 +25,23 @@ vinnc inns inna pwl(0 0 {tc+6*tper} 0 {tc+6*tper+0.2n} {vfs} {tc+7*tper} {vfs} {
 rinn inns vinn 50
 
 .csparam tperc = {tper}
-.options method=gear reltol=1e-4 rshunt=1e11 klu
+.options method=gear reltol=1e-4 rshunt=1e11 gmin=1e-11 klu
 .save v(xfront.oap) v(xfront.oan) v(p2e) v(p2) v(sto) v(vdda) v(xfront.xcore.xmdac1.xref.nrb)
-.tran 0.2n {5n+9*tper+2n}
+.tran 0.2n 110n
 
 .control
 set num_threads=1
+
+* phase length: two cycles at the nominal duty, then the low time that gives 22 ns
 run
+let half = 0.5 * v(vdda)
+meas tran vh find half at=1n
+meas tran amp0 trig v(p2) val=vh rise=2 targ v(p2e) val=vh fall=3
+let low = 23.5n + 22n - amp0
+set low = "$&low"
+alterparam tlow = $low
+reset
+tran 0.2n 457n
 let res = v(xfront.oap) - v(xfront.oan)
 let half = 0.5 * v(vdda)
 meas tran vh find half at=1n

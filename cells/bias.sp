@@ -1,6 +1,6 @@
 * Constant-gm bias, cascode and common-mode references, reset-gate pump
 
-.subckt bias vbn vcn vcnbuf vcp vbp vcmi vpump ck ckb vdda vssa lrcn=43.05 lrcp=48 wcnd=7 lcnd=0.5 wcpp=16 lcpp=0.35 wbpl=8 lbpl=0.35 wbpc=20 lbpc=0.35
+.subckt bias vbn vcn vcnbuf vcp vbp vcmi vpump ck ckb vdda vssa lrcn=43.05 lrcp=48 wcnd=15 lcnd=0.5 wcpp=16 lcpp=0.35 wbpl=8 lbpl=0.35 wbpc=20 lbpc=0.35
 
 * constant-gm core
 xref vbn vbn vssa vssa sg13_lv_nmos w=6u l=1u  $ 1/20 of OTA-A's tail, same L
@@ -32,18 +32,18 @@ xccmi vcmi vssa cap_cmim w=40u l=40u  $ about 2.4 pF on vcmi
 xcnr ncn vpg vdda vdda sg13_lv_pmos w=20u l=2u ng=4  $ one core current, with headroom to spare on the slow ramp
 xrcn ncn vssa vssa rppd w=0.5u l={lrcn*1u} b=0  $ sets the pair drain voltage, 43.05 squares allow for the follower's larger Vsd
 xcnp vcnr vpg vdda vdda sg13_lv_pmos w=20u l=2u ng=4  $ one core current
-xcnd vcnr ncn vssa vdda sg13_lv_pmos w={wcnd*1u} l={lcnd*1u} ng={floor(2*wcnd+0.5)}  $ booster replica as a follower, same L and finger width
+xcnd vcnr ncn vssa vdda sg13_lv_pmos w={wcnd*1u} l={lcnd*1u} ng={floor(wcnd/1.5+0.5)}  $ booster replica as a follower, same L, finger width and density
 xcns vcn vpg vdda vdda sg13_lv_pmos w=60u l=2u ng=15  $ three core currents
 
 * vcn buffer
 * The buffer's output vcnbuf and vcn, its load and feedback input, are
 * separate ports that every parent joins, so that a testbench can break
 * the loop there.
-xbfi bd vcnr bt vssa sg13_lv_nmos w=20u l=0.5u ng=4  $ wide for gm and a low offset
-xbfo vcnbuf vcn bt vssa sg13_lv_nmos w=20u l=0.5u ng=4  $ matches xbfi
-xbft bt vbn vssa vssa sg13_lv_nmos w=22u l=1u ng=4  $ buffer tail from vbn
-xbfd bd bd vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4  $ mirror load
-xbfm vcnbuf bd vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4  $ matches xbfd
+xbfi bd vcnr bt vssa sg13_lv_nmos w=80u l=0.5u ng=16  $ gm of 1.5 mS recovers the 10 pF from a select's droop with a 7 ns time constant
+xbfo vcnbuf vcn bt vssa sg13_lv_nmos w=80u l=0.5u ng=16  $ matches xbfi
+xbft bt vbn vssa vssa sg13_lv_nmos w=88u l=1u ng=16  $ 15 core currents
+xbfd bd bd vdda vdda sg13_lv_pmos w=80u l=0.5u ng=16  $ mirror load
+xbfm vcnbuf bd vdda vdda sg13_lv_pmos w=80u l=0.5u ng=16  $ matches xbfd
 xccn vcn vssa cap_cmim w=81u l=81u  $ about 10 pF, holds vcn through each pair select
 
 * P cascode gate
