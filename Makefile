@@ -46,15 +46,19 @@ slice: cosim
 strobe-sweep:
 	for corner in tt ss_cold; do $(TIMED) $(SIGNOFF) sim sweeps/strobe.toml strobe_sweep --corner $$corner || exit 1; done
 
-# drawn cells of the stage 1-2 core. Magic exits 0 after an error at the script's
-# top level, so the output is removed first and must exist afterwards.
-layout: $(BUILD)/layout/mdac_units.gds
+# drawn cells of the stage 1-2 core, all from one Magic run. Magic exits 0 after
+# an error at the script's top level, so the outputs are removed first and must
+# exist afterwards.
+LAYOUT_CELLS := mdac_units boot cmfb mdac_ref12 mdac_sw12
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/mdac_units.gds: layout/core12.tcl
-	mkdir -p $(@D)
-	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/core12.log 2>&1 || { tail -n 20 $(@D)/core12.log; exit 1; }
-	test -s $@ || { tail -n 20 $(@D)/core12.log; exit 1; }
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core12.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $(LAYOUT_GDS)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/core12.log 2>&1 || { tail -n 20 $(BUILD)/layout/core12.log; exit 1; }
+	for gds in $(LAYOUT_GDS); do test -s $$gds || { tail -n 20 $(BUILD)/layout/core12.log; exit 1; }; done
 
 # picture of the unit array for doc/layout.rst
 doc/mdac_units.png: $(BUILD)/layout/mdac_units.gds layout/snapshot.py

@@ -4,10 +4,63 @@ Layout
 The stage 1-2 core will be drawn as one leaf cell, core12, by
 ``layout/core12.tcl``. The script places the kit's Magic device generators and
 draws the straps and wires between them by coordinates. So far it draws the
-unit-capacitor array of one MDAC, ``mdac_units``, as a cell of its own, which
-the core will place twice. ``make layout`` writes
-``build/layout/mdac_units.gds``, and ``make doc/mdac_units.png`` redraws the
-picture below from it with ``layout/snapshot.py``.
+cells that the core will place, each as a cell of its own: the unit-capacitor
+array of one MDAC (``mdac_units``, placed twice), the MDAC switch cell
+(``mdac_sw12``, placed twice) with its reference cell (``mdac_ref12``), the
+bootstrapped gate driver (``boot``, placed six times) and the common-mode
+feedback (``cmfb``). OTA-A and BIAS are not drawn yet. ``make layout`` writes
+one GDS a cell into ``build/layout/``, and ``make doc/mdac_units.png`` redraws
+the picture below from ``mdac_units.gds`` with ``layout/snapshot.py``.
+
+Floorplan
+---------
+
+The cells are shaped for the following floorplan of the core. Stage 1 takes
+the west half and stage 2 the east half, as mirror images about the core's
+vertical axis::
+
+          summing-node channel, TopMetal2 in a grounded shield
+   +---------+ +--------+ +------------------+ +--------+ +---------+
+   |         | | sw 1   | |      OTA-A       | | sw 2   | |         |
+   | units 1 | +--------+ |  pairs a and b   | +--------+ | units 2 |
+   |         | | bip    | +------------------+ | ba2n   | |         |
+   |         | | bin    | |       cmfb       | | ba1p   | |         |
+   |         | | ba2p   | | bias, decoupling | | ba1n   | |         |
+   +---------+ +--------+ +------------------+ +--------+ +---------+
+          controls, references and supplies from the pipeline
+
+The unit arrays stand at the west and east ends with north up, so their
+summing-node trunks leave their north edges and their bottom-plate buses run
+along their south dummy rows. OTA-A stands on the axis, symmetric about it,
+with its input quads at its north end. The CMFB sits on the axis south of it,
+with its sense capacitors toward the OTA outputs, and BIAS lies south of the
+CMFB with its decoupling capacitors beside it.
+
+Between each array and OTA-A is a column with the MDAC switch cell at its
+north end and three boosters stacked below it: bip, bin and ba2p for stage 1,
+and ba2n, ba1p and ba1n for stage 2. ba2p and ba2n each drive a switch in both
+columns, so each has one route across the core south of OTA-A, one in each
+direction. Stage 2 uses the same switch cell as stage 1, because its switches
+have the same sizes and differ only in their nets (stage 2's inp and outp are
+both oap). Its copy is mirrored about its vertical axis, so that its bottom
+plates face its own array.
+
+The summing nodes run from the array trunks along the north edge of the core,
+over the switch cells, and drop into OTA-A's input quads. The reset drains of
+the switch cells (xp and xn) lie under that channel and take via stacks up to
+it. The OTA outputs, the booster gates and stage 2's bottom plates all stay
+south of the channel, so they do not cross stage 1's summing nodes at all.
+The shield itself is the core's and is not part of any cell here.
+
+Each switch cell's bottom plates leave the edge that faces its array (west in
+stage 1) and run south in a channel between the array and the column to the
+array's bus row. The column's other side, toward OTA-A, holds a vertical routing
+channel. It carries the boosters' ports, the OTA outputs to the switch cell,
+and the switch cell's south ports (gates, controls, references and supplies).
+The controls arrive from the pipeline at the core's south edge. The switch
+cell and three boosters take 88.8 µm of height against the array's 90.6 µm,
+and the channel that takes the switch cell's 13 south ports out from under it
+needs about 6 µm more, so each column will end about 4 µm below its array.
 
 MDAC unit array
 ---------------
@@ -122,11 +175,182 @@ Positions are from the centre of the west dummy column. The schematic has no
 VSSA port, because the dummies are not in it. The core must tie VSSA to its
 ground.
 
+Device rows
+-----------
+
+The transistor cells are drawn in rows. Every transistor is a generator cell
+with its gate contacts on one side only. A row lines its devices up on their
+diffusion edge on the gate side, so that their gate pads share one line, and a
+tap strip runs along the other side (psd for NMOS, nsd in an n-well for PMOS),
+one strip and one well for each run of devices with the same bulk. Large
+switches are split into fingers of 2 or 4 µm.
+
+The wiring is on Metal3 tracks, 0.2 µm wide at a 0.45 µm pitch. A row's
+source-drain tracks lie over its own devices, and each diffusion stripe meets
+its net's track through a Via2. Gates rise on Metal2 to a gate channel beside
+the pads, and two rows whose gates face each other share one. Metal4 spines
+join a net's tracks in different rows and take ports to the north and south
+edges, and a port on a side edge is the end of a Metal3 track. Each track goes,
+in the order of its west end, into the lowest slot of its channel where it
+fits, unless the script gives it a slot. In a shared gate channel a riser from
+one row must not end under a gate pad or gate bar of the other row, so the
+script gives the slots by hand wherever the two rows' gates carry different
+nets.
+
+Before it writes any GDS, the script checks every pair of different nets in
+its own wiring against the Metal1 to TopMetal1 spacing rules and stops at the
+first fault. ``build/layout/core12.log`` lists how many slots each channel
+uses.
+
+The generator needs the following help on this kit:
+
+* In devices narrower than 1 µm, its source and drain Via1 pads come within
+  0.12 µm of the gate pad on Metal2, where rule M2.b asks for 0.21 µm. The
+  first booster failed M2.b four times at mup (0.5 µm). Narrow devices are
+  therefore generated without diffusion vias, and the script puts Via1 on
+  Metal1 stubs beyond the diffusion.
+* Its Metal2 pads (the gate pad of 0.2 x 0.29 µm, and the diffusion pads of
+  narrow devices) are smaller than the 0.144 µm² of rule M2.d. The wiring
+  extends every one of them.
+* Magic's ntap type is the tie device and draws nBuLay under its well. Two
+  wells 0.7 µm apart then failed NBL.b, so the ties use plain tie diffusion
+  (nsd and psd) instead.
+
+MDAC switch cell
+----------------
+
+``mdac_ref12`` is ``mdac_ref`` with the stage 1-2 sizes. Its rows run from
+north to south as follows.
+
+====  ===========================================  ================================
+Row   Devices                                      Placement
+====  ===========================================  ================================
+R1    xrsp, xrsn (3 fingers of 2 µm)               xp, xn and VCMI north, gates south
+R2    xmlspa, xmlspb (well on VPUMP), xmlsip,      gates north, facing R1
+      xmlsin, xmlsnb, xmlscb, xmlsca, xmlsna
+R3    decoding NMOS, one column for each gate      gates south
+R4    decoding PMOS, under their NMOS              gates north, facing R3
+R5    xrpap, xrpan, xrpbp, xrpbn (4 x 2 µm)        gates south
+R6    xrnap, xrnan, xrnbp, xrnbn (2 x 2 µm)        gates north, facing R5
+====  ===========================================  ================================
+
+The decoding columns hold groups a, b, c and d from west to east, three
+columns each, and a PMOS and the NMOS above it always share their gate. Each
+reference PMOS stands over the NMOS on the same bottom plate, in the order
+bpa, bna, bpb, bnb. R1 is centred on the level shifter's gr input (xmlspb), so
+that gr runs the same way under xp and xn. The tie strips of R2 and R3 face
+each other, and so do those of R4 and R5, which share one well.
+
+``mdac_sw12`` is ``mdac_boot`` with the stage 1-2 sizes. It places
+``mdac_ref12`` at its north end and the eight bootstrapped switches in one row
+below it, in fingers of 4 µm with their gates south toward the boosters. Each
+p switch stands beside its n twin (xsap xsan, xsbp xsbn, xsfp xsfn, xfbp
+xfbn), so that the tracks of both sides cross the same devices. The bottom
+plates leave on Metal3 at the west edge and the signal nets at the east edge,
+and the reference cell's south ports run on as spines to the switch cell's
+south edge.
+
+The extraction gives xp 2.57 fF and xn 2.51 fF of wiring capacitance. Of
+this, 1.83 and 1.94 fF lie to VCMI, 0.45 and 0.31 fF to VSSA and 0.23 and
+0.19 fF to the reset gate gr, and 0.06 fF between the two nodes. Neither node
+couples to the OTA outputs, the switch gates or the bottom plates inside the
+cell. outp carries 4.14 fF and outn 3.31 fF.
+
+Ports of ``mdac_sw12``, positions in µm from its south-west corner:
+
+======================  =========  =====  ===================================
+Port                    Layer      Edge   Position
+======================  =========  =====  ===================================
+xp, xn                  Metal4     north  x = 2.39, 4.41
+bna, bnb, bnf           Metal3     west   y = 1.65, 2.10, 2.55
+bpa, bpb, bpf           Metal3     west   y = 3.00, 3.45, 3.90
+outp, outn, inn, inp    Metal3     east   y = 1.65, 3.00, 4.35, 4.80
+vpump, vcmi             Metal3     east   y = 23.68, 27.72
+vdda, vssa              Metal4     south  x = 0.63, 1.08
+pa, lo, pab, pe, hi     Metal4     south  x = 1.64, 5.41, 6.17, 10.70, 14.47
+vrefp, vrefn            Metal4     south  x = 9.94, 15.98
+gsp, gsn, gfp, gfn      Metal4     south  x = 2.28, 3.93, 11.33, 13.44
+======================  =========  =====  ===================================
+
+``mdac_ref12`` shares its north edge with the switch cell, and its ports
+other than those of the switch row lie 0.03 µm further west on its own edges.
+Its bottom plates bpa, bna, bpb and bnb leave its south edge at x = 2.88,
+6.90, 11.94 and 16.98 µm, where the switch row picks them up.
+
+``mdac_sw12`` is 19.13 x 30.15 µm (576.8 µm²) and ``mdac_ref12`` 19.10 x
+23.73 µm (453.2 µm²). Neither has a DRC violation. netgen matches all 50
+transistors and 27 ports of the switch cell and all 42 transistors and 17
+ports of the reference cell. The extraction finds 157.6 fF and 107.9 fF of
+wiring capacitance.
+
+Booster
+-------
+
+``boot`` puts its 16 x 16 µm MIM over both of its transistor rows. The NMOS
+row lies south with its gates north, and the PMOS row north of it with its
+gates south, in the same channel. mchg and mpass share an n-well tied to top,
+and mup has its own on VDDA. The MIM's Metal5 plate is the bottom plate (bot),
+so the rows keep their wiring on Metal4 and below. The bottom plate connects
+through a Metal5 tab south of the plate with its Via4 1.0 µm off the MIM, and
+the top plate through a TopMetal1 strap north to a TopVia1 beyond the plate.
+
+The extraction gives top 9.1 fF of wiring capacitance, 2.4 % of the boot
+capacitor, and g 7.5 fF. Every port is a Metal3 track end on the east edge,
+toward the routing channel beside OTA-A:
+
+====  ========================================
+Port  y from the south edge (µm)
+====  ========================================
+in    6.85
+vssa  7.75
+ckb   8.42
+ck    8.87
+vdda  10.89
+g     11.79
+====  ========================================
+
+The cell is 17.2 x 19.55 µm (336.3 µm²), the MIM's plate wide. It has no DRC
+violation, netgen matches its 9 transistors, its MIM and its 6 ports, and the
+extraction finds 34.6 fF of wiring capacitance.
+
+CMFB
+----
+
+``cmfb`` (k = 1) holds its twelve transmission gates in columns, each NMOS
+south of its PMOS with their gates facing. The p side is west and the n side
+east, as mirror images. The NMOS clocks (p1, p2) take the two slots nearest the
+NMOS, and the PMOS clocks (p1b, p2b) the two nearest the PMOS.
+
+The six MIMs lie in three rows over the transistors: set 1 (c1p and c1n,
+5.7 µm) to the south, set 2 in the middle, and the sense pair (ccp and ccn,
+8 µm) to the north, toward the OTA outputs. Each row's bottom plates (b1, b2,
+vcmfb) are joined across the axis on Metal5, with their Via4 on or near the
+axis. The top plates leave to the west (p) and east (n) on TopMetal1, to
+TopVia1 and Metal4 spines beside the plates.
+
+The extraction gives outp 9.84 fF and outn 10.32 fF of wiring capacitance,
+vcmfb 13.0 fF, b1 15.0 fF and b2 12.9 fF.
+
+==================  ======  =====  ==============================
+Port                Layer   Edge   x from the west edge (µm)
+==================  ======  =====  ==============================
+outp, vcmfb, outn   Metal4  north  1.45, 13.65, 25.85
+vdda, vssa          Metal4  south  2.74, 3.24
+p1, p2              Metal4  south  4.25, 5.96
+vcm, vbp            Metal4  south  9.93, 10.53
+p2b, p1b            Metal4  south  21.34, 23.05
+==================  ======  =====  ==============================
+
+The cell is 27.3 x 23.8 µm (649.7 µm²). It has no DRC violation, netgen
+matches its 24 transistors, 6 MIMs and 11 ports, and the extraction finds
+88.1 fF of wiring capacitance.
+
 Checks
 ------
 
-The checks were run with signoff 1.6c on the GDS from ``make layout``, with a
-configuration of kind analog that lists this cell alone::
+Every cell was checked alone, with signoff 1.6c on the GDS from ``make
+layout`` and a scratch configuration of kind analog that lists that one cell,
+for example::
 
     kind = "analog"
     kit = "ihp-sg13g2"
@@ -136,15 +360,33 @@ configuration of kind analog that lists this cell alone::
     layout = "build/layout/mdac_units.gds"
     schematic = "cells/mdac_units.sp"
 
-The commands were ``signoff run CONFIG --only drc,lvs,pex -j 1`` and
-``signoff extract CONFIG mdac_units``. No other check of that configuration
-was run.
+The unit array, the booster and the CMFB are checked against their own
+schematics. ``mdac_ref12`` and ``mdac_sw12`` are checked against a scratch
+wrapper that places ``mdac_ref`` or ``mdac_boot`` with the stage 1-2 sizes of
+``cells/core12.sp`` (only wrs differs from the defaults)::
+
+    .include ../../cells/mdac_ref.sp
+    .include ../../cells/mdac_boot.sp
+    .subckt mdac_sw12 inp inn xp xn outp outn gsp gsn gfp gfn pa pab pe hi lo
+    + bpa bpb bpf bna bnb bnf vrefp vrefn vcmi vpump vdda vssa
+    xsw inp inn xp xn outp outn gsp gsn gfp gfn pa pab pe hi lo bpa bpb bpf bna bnb bnf vrefp vrefn vcmi vpump vdda vssa
+    + mdac_boot wsa=4u wsf=8u wfb=8u wrn=4u wrp=8u wrs=6u
+    .ends mdac_sw12
+
+The wrapper for ``mdac_ref12`` leaves bpf and bnf out of its ports, because no
+device in ``mdac_ref`` touches them. The commands were ``signoff run CONFIG
+--only drc,lvs,pex -j 1`` and ``signoff extract CONFIG CELL``. No other check
+of these configurations was run. DRC here means the kit's KLayout deck, main
+and maximal rule sets, without antenna and density rules, which signoff does
+not run on these cells.
+
+Unit array
+~~~~~~~~~~
 
 =====  =======================================================================
 Check  Result
 =====  =======================================================================
-drc    no violation in the kit's KLayout deck (main and maximal rule sets);
-       antenna and density rules are not run on this cell
+drc    no violation
 lvs    52 devices and 8 ports match in netgen, with the dummies dropped
 area   4332.1 µm² (47.8 x 90.6 µm)
 pex    241.7 fF of wiring capacitance, capacitance only

@@ -1,4 +1,4 @@
-# Stage 1-2 core from the kit's Magic device generators; so far its MDAC unit array (make layout)
+# Stage 1-2 core from the kit's Magic device generators; so far the cells it will place (make layout)
 
 set out build/layout
 
@@ -63,7 +63,7 @@ set pad 1.815
 set small_pad 0.835
 
 proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
 
@@ -209,8 +209,804 @@ proc draw_units {} {
     gds write $out/mdac_units.gds
 }
 
-if {[catch draw_units message]} {
-    puts stderr "core12.tcl: $message"
-    exit 1
+# Device rows and their wiring
+#
+# Transistors come from the kit's generator with gate contacts on one side.
+# A row lines its devices up on their gate-side diffusion edge, so that the
+# gate pads share one line, and runs a tap strip along the other side. Each
+# diffusion stripe rises on Metal2 to its net's Metal3 track in the row's
+# source-drain channel, each gate to its track in a gate channel that two
+# facing rows may share. Metal4 spines join a net's tracks across rows.
+
+set pitch 0.45
+
+proc snap {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+proc new_cell {name} {
+    global shapes terminals spines reaches channels slots capacity generated placed
+    array unset placed
+    set shapes {}
+    set terminals {}
+    set spines {}
+    set reaches {}
+    array unset channels
+    array unset slots
+    array unset capacity
+    load $name -force
+}
+
+# drawn metal, kept with its net for the spacing check
+proc wire {layer net x1 y1 x2 y2} {
+    global shapes
+    set x1 [snap $x1]
+    set y1 [snap $y1]
+    set x2 [snap $x2]
+    set y2 [snap $y2]
+    set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    lappend shapes [list $layer $net {*}$box]
+    rect $layer {*}$box
+}
+
+proc via {layer x y} {
+    set half [expr {$layer eq "via5" ? 0.31 : 0.1}]
+    rect $layer [snap [expr {$x - $half}]] [snap [expr {$y - $half}]] [snap [expr {$x + $half}]] [snap [expr {$y + $half}]]
+}
+
+proc device_cell {type w l nf} {
+    global generated
+    set key "$type $w $l $nf"
+    if {![info exists generated($key)]} {
+        set vias [expr {$w < 1 ? 0 : 100}]
+        set generated($key) [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf botc 0 doports 0 viasrc $vias viadrn $vias]
+    }
+    return $generated($key)
+}
+
+proc channel {name y0 direction slots} {
+    global channels capacity
+    set channels($name) [list $y0 $direction]
+    set capacity($name) $slots
+}
+
+# edge of a row that faces the row at edge across a gate channel of slots
+proc facing {edge slots direction} {
+    global pitch
+    expr {$edge + $direction * (0.44 + $pitch * $slots)}
+}
+
+proc slot_y {name slot} {
+    global channels pitch
+    lassign $channels($name) y0 direction
+    expr {$y0 + $direction * $pitch * $slot}
+}
+
+# A row of devices, west to east from x0. edge is the y of the gate-side
+# diffusion edge, orient n puts the gates north of it and s south. Each device
+# is: name, type, finger width, length, fingers, net on the even stripes, net
+# on the odd stripes, gate net, bulk net. Consecutive devices with one bulk
+# share a tap strip (and for PMOS a well).
+proc row {name x0 edge orient gate_channel sd_slots gate_slots devices {gap 0.7}} {
+    global terminals shapes placed
+    set s [expr {$orient eq "n" ? 1 : -1}]
+    set wmax 0
+    foreach {device type w l nf even odd gate bulk} $devices {
+        set wmax [expr {max($wmax, $w)}]
+    }
+    set ytap [expr {$edge - $s * ($wmax + 0.7)}]
+    set pad [expr {$edge + $s * 0.22}]
+    set limit [expr {$edge - $s * 0.3}]
+    channel $name.sd [expr {$edge - $s * 0.45}] [expr {-$s}] $sd_slots
+    if {$gate_channel eq ""} {
+        set gate_channel $name.g
+        channel $gate_channel $pad $s $gate_slots
+    }
+
+    set cursor $x0
+    set group {}
+    set count [expr {[llength $devices] / 9}]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lrange $devices [expr {$i * 9}] [expr {$i * 9 + 8}]] device type w l nf even odd gate bulk
+        set pmos [string match *pmos $type]
+        if {$group eq "" || $bulk ne [lindex $group 0]} {
+            if {$group ne ""} {
+                tap_strip $group $ytap $edge $s
+                set cursor [expr {[lindex $group 3] + ($pmos ? 1.4 : $gap)}]
+            }
+            set group [list $bulk $pmos $cursor $cursor]
+            lappend terminals [list $bulk $name.sd [expr {$cursor + 0.3}] $ytap tap [expr {-$s}] $limit]
+            set cursor [expr {$cursor + 0.9}]
+        }
+        set step [expr {$l + 0.38}]
+        set half [expr {$nf * $step / 2.0 + 0.15}]
+        set x [expr {$cursor + $half}]
+        set y [expr {$edge - $s * ($w / 2.0 - 0.095)}]
+        set cell [device_cell $type $w $l $nf]
+        box values 0 0 0 0
+        if {$s > 0} {
+            getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+        } else {
+            getcell $cell v child 0 0 parent [snap $x]um [snap $y]um
+        }
+        identify $device
+        set placed($device) [list $x $step $nf $cursor [expr {$cursor + 2 * $half}]]
+        # Under 1 um the generator's stripe vias come within 0.12 um of the
+        # gate pad (M2.b), so narrow devices get their stripe vias from us,
+        # on Metal1 stubs beyond the diffusion.
+        set yc [expr {$edge - $s * $w / 2.0}]
+        set far [expr {$edge - $s * $w}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$x + ($k - $nf / 2.0) * $step}]
+            set net [expr {$k % 2 ? $odd : $even}]
+            if {$w < 1} {
+                set yv [expr {$far - $s * 0.25}]
+                wire m1 $net [expr {$xs - 0.15}] [expr {$far + $s * 0.07}] [expr {$xs + 0.15}] [expr {$far - $s * 0.395}]
+                via via1 $xs $yv
+                lappend terminals [list $net $name.sd $xs $yv stub [expr {-$s}] $limit]
+                lappend shapes [list m2 $net [expr {$xs - 0.1}] [expr {$yv - 0.145}] [expr {$xs + 0.1}] [expr {$yv + 0.145}]]
+            } else {
+                lappend terminals [list $net $name.sd $xs $yc sd [expr {-$s}] $limit]
+                set inner [expr {$edge - $s * 0.25}]
+                lappend shapes [list m2 $net [expr {$xs - 0.1}] [expr {min($yc, $inner)}] [expr {$xs + 0.1}] [expr {max($yc, $inner)}]]
+            }
+        }
+        set g0 [expr {$x + (0.5 - $nf / 2.0) * $step}]
+        set g1 [expr {$x + ($nf - 0.5 - $nf / 2.0) * $step}]
+        if {$nf > 1} {
+            wire m1 $gate [expr {$g0 - 0.215}] [expr {$pad - 0.105}] [expr {$g1 + 0.215}] [expr {$pad + 0.105}]
+            wire m2 $gate [expr {$g0 - 0.1}] [expr {$pad - 0.145}] [expr {$g1 + 0.1}] [expr {$pad + 0.145}]
+        } else {
+            lappend shapes [list m2 $gate [expr {$g0 - 0.1}] [expr {$pad - 0.145}] [expr {$g0 + 0.1}] [expr {$pad + 0.145}]]
+        }
+        lappend terminals [list $gate $gate_channel $g0 $pad gate $s {}]
+        lset group 3 [expr {$cursor + 2 * $half}]
+        set cursor [expr {$cursor + 2 * $half + $gap}]
+    }
+    tap_strip $group $ytap $edge $s
+    return [lindex $group 3]
+}
+
+# where a placed device's stripe k, first gate and diffusion ends lie
+proc stripe {device k} {
+    global placed
+    lassign $placed($device) x step nf
+    expr {$x + ($k - $nf / 2.0) * $step}
+}
+
+proc gate_x {device} {
+    global placed
+    lassign $placed($device) x step nf
+    expr {$x + (0.5 - $nf / 2.0) * $step}
+}
+
+proc west_of {device} {
+    global placed
+    lindex $placed($device) 3
+}
+
+proc between {west east} {
+    global placed
+    expr {([lindex $placed($west) 4] + [lindex $placed($east) 3]) / 2.0}
+}
+
+# tap strip and, for PMOS, the well of one group {bulk pmos west east}
+proc tap_strip {group ytap edge s} {
+    lassign $group bulk pmos west east
+    set diffusion [expr {$pmos ? "nsd" : "psd"}]
+    wire m1 $bulk $west [expr {$ytap - 0.13}] $east [expr {$ytap + 0.13}]
+    rect $diffusion $west [expr {$ytap - 0.15}] $east [expr {$ytap + 0.15}]
+    rect [expr {$pmos ? "nsc" : "psc"}] [expr {$west + 0.07}] [expr {$ytap - 0.08}] [expr {$east - 0.07}] [expr {$ytap + 0.08}]
+    if {$pmos} {
+        set near [expr {$edge + $s * 0.4}]
+        set far [expr {$ytap - $s * 0.45}]
+        rect nwell [expr {$west - 0.3}] [expr {min($near, $far)}] [expr {$east + 0.4}] [expr {max($near, $far)}]
+    }
+}
+
+# Metal4 spine of net at x, over all its tracks or those in the channels
+# given. It also covers the ys in stops (where a via from above lands) and
+# runs to edge (a port).
+proc spine {net x {only {}} {stops {}} {edge {}}} {
+    global spines
+    lappend spines [list $net $x $only $stops $edge]
+}
+
+# stretch a net's track to x (a port on a side edge)
+proc reach {net channel x} {
+    global reaches
+    lappend reaches [list $net $channel $x]
+}
+
+proc route {} {
+    global terminals spines reaches channels slots capacity pitch span
+    array unset span
+
+    # track extents; a reach ends exactly at its edge
+    array set extent {}
+    array set ends {}
+    foreach terminal $terminals {
+        lassign $terminal net channel x
+        lappend extent($channel,$net) $x
+    }
+    foreach item $reaches {
+        lassign $item net channel x
+        lappend extent($channel,$net) $x
+        lappend ends($channel,$net) $x
+    }
+    foreach item $spines {
+        lassign $item net x only stops
+        set found 0
+        foreach key [array names extent "*,$net"] {
+            set channel [lindex [split $key ,] 0]
+            if {$only ne {} && [lsearch -exact $only $channel] < 0} continue
+            lappend extent($key) $x
+            set found 1
+        }
+        if {!$found && $stops eq {} && [lindex $item 4] eq {}} { error "spine $net at $x meets no track" }
+    }
+
+    # Slots: a net given one keeps it, the others go west end first into the
+    # lowest slot where they fit
+    foreach channel [lsort [array names channels]] {
+        set nets {}
+        foreach key [lsort [array names extent "$channel,*"]] {
+            set net [string range $key [string length $channel,] end]
+            set xs [lsort -real $extent($key)]
+            set west [expr {[lindex $xs 0] - 0.25}]
+            set east [expr {[lindex $xs end] + 0.25}]
+            if {[info exists ends($key)]} {
+                foreach x $ends($key) {
+                    if {$x <= [lindex $xs 0]} { set west $x }
+                    if {$x >= [lindex $xs end]} { set east $x }
+                }
+            }
+            if {$east - $west < 0.75} {
+                set middle [expr {($west + $east) / 2.0}]
+                set west [expr {$middle - 0.375}]
+                set east [expr {$middle + 0.375}]
+            }
+            lappend nets [list $net $west $east [info exists slots($channel,$net)]]
+        }
+        set used {}
+        set deepest 0
+        foreach item [concat [lsearch -all -inline -index 3 $nets 1] [lsort -real -index 1 [lsearch -all -inline -index 3 $nets 0]]] {
+            lassign $item net west east fixed
+            if {$fixed} {
+                set slot $slots($channel,$net)
+            } else {
+                for {set slot 0} {1} {incr slot} {
+                    set free 1
+                    foreach other $used {
+                        lassign $other k w e
+                        if {$k == $slot && $west < $e + 0.25 && $east > $w - 0.25} { set free 0 }
+                    }
+                    if {$free} break
+                }
+                set slots($channel,$net) $slot
+            }
+            if {$slot >= $capacity($channel)} {
+                error "channel $channel needs more than $capacity($channel) slots for $net"
+            }
+            lappend used [list $slot $west $east]
+            set deepest [expr {max($deepest, $slot + 1)}]
+            set y [slot_y $channel $slot]
+            set span($channel,$net) [list $west $east]
+            wire m3 $net $west [expr {$y - 0.1}] $east [expr {$y + 0.1}]
+        }
+        puts "channel $channel: $deepest of $capacity($channel) slots"
+    }
+
+    # risers from stripes, gates and taps
+    foreach terminal $terminals {
+        lassign $terminal net channel x y kind outward limit
+        if {![info exists slots($channel,$net)]} { error "$net has no track in $channel" }
+        set yt [slot_y $channel $slots($channel,$net)]
+        set direction [expr {abs($yt - $y) < 1e-6 ? $outward : ($yt > $y ? 1 : -1)}]
+        if {$limit ne {} && ($limit - $yt) * $outward > 0} { error "$net track in $channel lies over the gates" }
+        set from [expr {$kind eq "sd" ? $y : $y - $direction * 0.15}]
+        set to [expr {$yt + $direction * 0.15}]
+        set low [expr {min($from, $to)}]
+        set high [expr {max($from, $to)}]
+        if {$high - $low < 0.75} {
+            if {$outward > 0} { set high [expr {$low + 0.75}] } else { set low [expr {$high - 0.75}] }
+        }
+        if {$kind eq "tap"} { via via1 $x $y }
+        if {$kind eq "gate" && abs($yt - $y) < 1e-6} {
+            # track over the pad: widen the pad for Metal2 area instead
+            wire m2 $net [expr {$x - 0.25}] [expr {$y - 0.12 * $outward}] [expr {$x + 0.25}] [expr {$y + 0.18 * $outward}]
+        } else {
+            wire m2 $net [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        }
+        via via2 $x $yt
+    }
+
+    # spines
+    foreach item $spines {
+        lassign $item net x only stops edge
+        set ys {}
+        foreach key [array names slots "*,$net"] {
+            set channel [lindex [split $key ,] 0]
+            if {$only ne {} && [lsearch -exact $only $channel] < 0} continue
+            set y [slot_y $channel $slots($key)]
+            lappend ys $y
+            via via3 $x $y
+        }
+        set ys [lsort -real [concat $ys $stops]]
+        set low [expr {[lindex $ys 0] - 0.15}]
+        set high [expr {[lindex $ys end] + 0.15}]
+        if {$edge ne {}} {
+            set low [expr {min($low, $edge)}]
+            set high [expr {max($high, $edge)}]
+        }
+        if {$high - $low < 0.75} { set high [expr {$low + 0.75}] }
+        set span(spine,$net,$x) [list $low $high]
+        wire m4 $net [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+    }
+    check_spacing
+}
+
+# Different nets closer than the metal spacing rules, before any DRC run
+proc check_spacing {} {
+    global shapes
+    set rule {m1 0.18 m2 0.21 m3 0.21 m4 0.21 m5 0.21 m6 1.64}
+    set faults {}
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] layer net ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] other_layer other bx1 by1 bx2 by2
+            if {$other_layer ne $layer || $other eq $net} continue
+            set dx [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}]
+            set dy [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]
+            if {hypot($dx, $dy) < [dict get $rule $layer] - 1e-6} {
+                lappend faults "$layer $net/$other at ($ax1 $ay1 $ax2 $ay2)/($bx1 $by1 $bx2 $by2)"
+            }
+        }
+    }
+    if {$faults ne {}} {
+        error "[llength $faults] spacing faults:\n[join [lrange $faults 0 19] \n]"
+    }
+}
+
+# Port labels in the schematic's order, each where its net's spine or track
+# meets the cell edge; nets in skip are labelled by the caller
+proc label_ports {nets {skip {}}} {
+    global spines reaches slots span port_at
+    array unset port_at
+    set index 0
+    foreach net $nets {
+        incr index
+        if {[lsearch -exact $skip $net] >= 0} continue
+        set done 0
+        foreach item $spines {
+            lassign $item name x only stops edge
+            if {$name ne $net || $edge eq {}} continue
+            lassign $span(spine,$net,$x) low high
+            pin $net m4 $x [expr {$edge >= $high ? $edge - 0.15 : $edge + 0.15}] $index
+            set port_at($net) [list m4 $x $edge]
+            set done 1
+            break
+        }
+        foreach item $reaches {
+            lassign $item name channel x
+            if {$done || $name ne $net} continue
+            lassign $span($channel,$net) west east
+            set y [slot_y $channel $slots($channel,$net)]
+            pin $net m3 [expr {$x >= $east ? $x - 0.15 : $x + 0.15}] $y $index
+            set port_at($net) [list m3 $x $y]
+            set done 1
+        }
+        if {!$done} { error "port $net meets no edge" }
+    }
+}
+
+proc draw_boot {} {
+    global out
+
+    new_cell boot
+
+    # NMOS row, gates north
+    row boot_n 0 0 n "" 4 4 {
+        mdis   sg13_lv_nmos 2 0.13 1  vssa bot  ckb  vssa
+        moff   sg13_lv_nmos 2 0.13 1  vssa off  ckb  vssa
+        mcas   sg13_lv_nmos 2 0.13 1  off  g    vdda vssa
+        mkick  sg13_lv_nmos 1 0.13 1  x    bot  ck   vssa
+        mtrack sg13_lv_nmos 1 0.13 1  bot  x    g    vssa
+        min    sg13_lv_nmos 2 0.13 2  bot  in   g    vssa
+    }
+
+    # PMOS row over it, gates south into the same channel, mup over mkick
+    row boot_p [expr {[west_of mkick] - 0.9}] [facing 0 4 1] s boot_n.g 3 0 {
+        mup    sg13_lv_pmos 0.5 0.13 1  vdda x    ck  vdda
+        mchg   sg13_lv_pmos 2 0.13 1    vdda top  g   top
+        mpass  sg13_lv_pmos 2 0.13 2    top  g    x   top
+    }
+
+    # MIM over both rows. Its Metal5 plate is the bottom plate, so the rows'
+    # clocks and gate wiring stay on Metal3 and Metal4 under it.
+    set cap [magic::gencell_makecell sg13g2::cap_cmim w 16 l 16 doports 0]
+    set xc 5.75
+    set yc 1.1
+    box values 0 0 0 0
+    getcell $cap child 0 0 parent ${xc}um ${yc}um
+    identify cb
+    set mim_s [expr {$yc - 8}]
+    set mim_n [expr {$yc + 8}]
+    set west [expr {$xc - 8.6}]
+    set east [expr {$xc + 8.6}]
+
+    # bottom plate: Metal5 tab south of the plate, Via4 1.0 um off the MIM
+    set xb 9.0
+    wire m5 bot [expr {$xb - 0.3}] [expr {$mim_s - 1.3}] [expr {$xb + 0.3}] [expr {$mim_s - 0.5}]
+    via via4 $xb [expr {$mim_s - 1.0}]
+    spine bot $xb {} {} [expr {$mim_s - 1.3}]
+
+    # top plate: TopMetal1 strap north to TopVia1, then Metal5 and Via4 down
+    set xt 10.8
+    set yv [expr {$mim_n + 1.6}]
+    wire m6 top [expr {$xt - 1.0}] [expr {$mim_n - 1.0}] [expr {$xt + 1.0}] [expr {$yv + 0.65}]
+    via via5 $xt $yv
+    wire m5 top [expr {$xt - 1.3}] [expr {$yv - 0.36}] [expr {$xt + 0.36}] [expr {$yv + 0.36}]
+    via via4 [expr {$xt - 1.0}] $yv
+    spine top [expr {$xt - 1.0}] {} $yv
+
+    # inner nets
+    spine x 6.8
+    spine g [stripe mcas 1] {boot_n.sd boot_n.g}
+    spine g [stripe mpass 1] {boot_n.g boot_p.sd}
+    spine vdda 4.0 {boot_n.g boot_p.sd}
+
+    # every port east, toward the routing channel beside the OTA
+    reach in boot_n.sd $east
+    reach g boot_p.sd $east
+    reach ck boot_n.g $east
+    reach ckb boot_n.g $east
+    reach vdda boot_p.sd $east
+    reach vssa boot_n.sd $east
+    route
+    label_ports {in g ck ckb vdda vssa}
+    gds write $out/boot.gds
+}
+
+proc draw_cmfb {} {
+    global out slots
+
+    new_cell cmfb
+
+    # Transmission gates in columns, NMOS south and PMOS north, p side west and
+    # n side east as mirror images
+    set columns {
+        m1pa m1pb vcm   t1p   p1
+        m1po m1pq t1p   outp  p2
+        m2po m2pq outp  t2p   p1
+        m2pa m2pb t2p   vcm   p2
+        m1c  m1b  vbp   b1    p1
+        m1g  m1f  b1    vcmfb p2
+        m2g  m2f  vcmfb b2    p1
+        m2c  m2b  b2    vbp   p2
+        m2na m2nb vcm   t2n   p2
+        m2no m2nq t2n   outn  p1
+        m1no m1nq outn  t1n   p2
+        m1na m1nb t1n   vcm   p1
+    }
+    set gap 0.9
+    set x0 [expr {-(12 * 0.81 + 11 * $gap) / 2.0 - 0.9}]
+    set nrow {}
+    set prow {}
+    foreach {n p left right phase} $columns {
+        lappend nrow $n sg13_lv_nmos 1 0.13 1 $left $right $phase vssa
+        lappend prow $p sg13_lv_pmos 2 0.13 1 $left $right ${phase}b vdda
+    }
+    row cmfb_n $x0 0 n "" 4 4 $nrow $gap
+    row cmfb_p $x0 [facing 0 4 1] s cmfb_n.g 5 0 $prow $gap
+
+    # NMOS clocks nearer the NMOS, so that no two gate risers meet
+    array set slots {cmfb_n.g,p1 0 cmfb_n.g,p2 1 cmfb_n.g,p1b 2 cmfb_n.g,p2b 3}
+
+    # spines between the columns
+    set boundaries {}
+    for {set i 1} {$i < 12} {incr i} {
+        lappend boundaries [expr {$x0 + 0.9 + $i * (0.81 + $gap) - $gap / 2.0}]
+    }
+    foreach {i net} {0 t1p 1 outp 2 t2p 4 b1 6 b2 8 t2n 9 outn 10 t1n} {
+        spine $net [lindex $boundaries $i] {cmfb_n.sd cmfb_p.sd}
+    }
+    set middle [lindex $boundaries 5]
+
+    # MIMs: sense pair north, set 2 and set 1 south of it, over the rows
+    set south [expr {[slot_y cmfb_n.sd 3] - 0.3}]
+    set y1 [expr {$south + 0.6}]
+    set y2 [expr {$y1 + 5.7 + 1.6}]
+    set y3 [expr {$y2 + 5.7 + 1.6}]
+    set north [expr {$y3 + 8 + 0.6}]
+    set rows [list c1 $y1 5.7 b1 -0.7 t1 13.4 c2 $y2 5.7 b2 0.7 t2 12.8 cc $y3 8 vcmfb 0 out 12.2]
+    set via_x 11.4
+    foreach {group y size bottom xb top spine_x} $rows {
+        set yc [expr {$y + $size / 2.0}]
+        set cap [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 0]
+        foreach side {-1 1} suffix {p n} {
+            set xc [expr {$side * (1.8 + $size / 2.0)}]
+            box values 0 0 0 0
+            getcell $cap child 0 0 parent [snap $xc]um [snap $yc]um
+            identify $group$suffix
+        }
+
+        # bottom plates joined across the axis, Via4 1 um off both MIMs
+        wire m5 $bottom -1.3 [expr {$yc - $size / 2.0 - 0.6}] 1.3 [expr {$yc + $size / 2.0 + 0.6}]
+        via via4 $xb $yc
+
+        # top plates out to TopVia1 beyond the Metal5 plates, down to a spine
+        # at the side
+        foreach side {-1 1} suffix {p n} {
+            set net $top$suffix
+            set inner [expr {$side * (1.8 + $size - 0.4)}]
+            set xv [expr {$side * $via_x}]
+            set xs [expr {$side * $spine_x}]
+            wire m6 $net $inner [expr {$yc - 1.0}] [expr {$side * ($via_x + 0.65)}] [expr {$yc + 1.0}]
+            via via5 $xv $yc
+            wire m5 $net [expr {$xv - $side * 0.31}] [expr {$yc - 0.36}] [expr {$xs + $side * 0.2}] [expr {$yc + 0.36}]
+            via via4 $xs $yc
+            spine $net $xs cmfb_p.sd $yc [expr {$group eq "cc" ? $north : ""}]
+        }
+    }
+
+    # bottom-plate spines down to the rows
+    spine b1 -0.7 cmfb_p.sd [expr {$y1 + 5.7 / 2.0}]
+    spine b2 0.7 cmfb_p.sd [expr {$y2 + 5.7 / 2.0}]
+    spine vcmfb $middle {cmfb_n.sd cmfb_p.sd} [expr {$y3 + 4}] $north
+
+    # references, clocks and supplies south
+    set vb [lindex $boundaries 3]
+    spine vcm [expr {$vb - 0.3}] {cmfb_n.sd cmfb_p.sd} {} $south
+    spine vbp [expr {$vb + 0.3}] {cmfb_n.sd cmfb_p.sd} {} $south
+    set vb [lindex $boundaries 7]
+    spine vbp [expr {$vb - 0.3}] {cmfb_n.sd cmfb_p.sd}
+    spine vcm [expr {$vb + 0.3}] {cmfb_n.sd cmfb_p.sd}
+    spine vssa [expr {$x0 + 0.3}] cmfb_n.sd {} $south
+    spine vdda [expr {$x0 - 0.2}] cmfb_p.sd {} $south
+    set gates {}
+    foreach {n p left right phase} $columns {
+        lappend gates [gate_x $n]
+    }
+    foreach net {p1 p2 p2b p1b} x [list [lindex $gates 0] [lindex $gates 1] [lindex $gates 10] [lindex $gates 11]] {
+        spine $net $x cmfb_n.g {} $south
+    }
+    route
+
+    label_ports {outp outn vcmfb vcm vbp p1 p1b p2 p2b vdda vssa}
+    gds write $out/cmfb.gds
+}
+
+proc draw_mdac_ref12 {} {
+    global out slots shapes port_at reference
+
+    new_cell mdac_ref12
+
+    # Rows from north to south, in pairs that face across a gate channel. R2
+    # and R3 turn their tie strips toward each other 1.0 um apart (NW.f from
+    # R2's wells), R4 and R5 0.6 um apart in one well.
+    set e1 0.0
+    set e2 [facing $e1 5 -1]
+    set e3 [expr {$e2 - 5.25}]
+    set e4 [facing $e3 3 -1]
+    set e5 [expr {$e4 - 6.0}]
+    set e6 [facing $e5 4 -1]
+
+    # reset-gate level shifter
+    row R2 0 $e2 n R1.g 6 0 {
+        xmlspa sg13_lv_pmos 0.4 0.3 1  gr   vpump grb  vpump
+        xmlspb sg13_lv_pmos 0.4 0.3 1  vpump grb  gr   vpump
+        xmlsip sg13_lv_pmos 1 0.13 1   vdda peb   pe   vdda
+        xmlsin sg13_lv_nmos 0.5 0.13 1 peb  vssa  pe   vssa
+        xmlsnb sg13_lv_nmos 2 0.13 1   vssa grbb  pe   vssa
+        xmlscb sg13_lv_nmos 2 0.13 1   grbb grb   vdda vssa
+        xmlsca sg13_lv_nmos 2 0.13 1   gr   gra   vdda vssa
+        xmlsna sg13_lv_nmos 2 0.13 1   gra  vssa  peb  vssa
+    }
+
+    # Summing-node resets, diffusion north, centred on the level shifter's gr
+    # input (3.08 um from the row's west end) so that gr runs the same way
+    # under xp and xn
+    row R1 [expr {[gate_x xmlspb] - 3.08}] $e1 s "" 3 5 {
+        xrsp  sg13_lv_nmos 2 0.13 3  xp   vcmi  gr vssa
+        xrsn  sg13_lv_nmos 2 0.13 3  vcmi xn    gr vssa
+    }
+
+    # DAC decoding in columns, each NMOS north of the PMOS with its gate
+    row R3 0 $e3 s "" 3 3 {
+        xmdan1 sg13_lv_nmos 1 0.13 1    pra  das  pa  vssa
+        xmdan2 sg13_lv_nmos 1 0.13 1    das  vssa lo  vssa
+        xmdain sg13_lv_nmos 0.5 0.13 1  vssa nra  pra vssa
+        xmdbn1 sg13_lv_nmos 0.5 0.13 1  nna  vssa pab vssa
+        xmdbn2 sg13_lv_nmos 0.5 0.13 1  vssa nna  lo  vssa
+        xmdbin sg13_lv_nmos 0.5 0.13 1  pna  vssa nna vssa
+        xmdcn1 sg13_lv_nmos 1 0.13 1    prb  dcs  pa  vssa
+        xmdcn2 sg13_lv_nmos 1 0.13 1    dcs  vssa hi  vssa
+        xmdcin sg13_lv_nmos 0.5 0.13 1  vssa nrb  prb vssa
+        xmddn1 sg13_lv_nmos 0.5 0.13 1  nnb  vssa pab vssa
+        xmddn2 sg13_lv_nmos 0.5 0.13 1  vssa nnb  hi  vssa
+        xmddin sg13_lv_nmos 0.5 0.13 1  pnb  vssa nnb vssa
+    }
+    row R4 0 $e4 n R3.g 3 0 {
+        xmdap1 sg13_lv_pmos 1 0.13 1  pra  vdda pa  vdda
+        xmdap2 sg13_lv_pmos 1 0.13 1  vdda pra  lo  vdda
+        xmdaip sg13_lv_pmos 1 0.13 1  vdda nra  pra vdda
+        xmdbp1 sg13_lv_pmos 2 0.13 1  vdda dbs  pab vdda
+        xmdbp2 sg13_lv_pmos 2 0.13 1  dbs  nna  lo  vdda
+        xmdbip sg13_lv_pmos 1 0.13 1  pna  vdda nna vdda
+        xmdcp1 sg13_lv_pmos 1 0.13 1  prb  vdda pa  vdda
+        xmdcp2 sg13_lv_pmos 1 0.13 1  vdda prb  hi  vdda
+        xmdcip sg13_lv_pmos 1 0.13 1  vdda nrb  prb vdda
+        xmddp1 sg13_lv_pmos 2 0.13 1  vdda dds  pab vdda
+        xmddp2 sg13_lv_pmos 2 0.13 1  dds  nnb  hi  vdda
+        xmddip sg13_lv_pmos 1 0.13 1  pnb  vdda nnb vdda
+    }
+
+    # reference switches, each PMOS over the NMOS on the same bottom plate
+    row R5 0 $e5 s "" 3 4 {
+        xrpap sg13_lv_pmos 2 0.13 4  vrefp bpa  pra vdda
+        xrpan sg13_lv_pmos 2 0.13 4  vrefp bna  pna vdda
+        xrpbp sg13_lv_pmos 2 0.13 4  vrefp bpb  prb vdda
+        xrpbn sg13_lv_pmos 2 0.13 4  vrefp bnb  pnb vdda
+    } 2.7
+    row R6 0.51 $e6 n R5.g 3 0 {
+        xrnap sg13_lv_nmos 2 0.13 2  vrefn bpa  nna vssa
+        xrnan sg13_lv_nmos 2 0.13 2  vrefn bna  nra vssa
+        xrnbp sg13_lv_nmos 2 0.13 2  vrefn bpb  nnb vssa
+        xrnbn sg13_lv_nmos 2 0.13 2  vrefn bnb  nrb vssa
+    } 3.72
+
+    # The slot next to the near row's pads stays free of the far row's nets,
+    # so that no riser from the far row ends under a gate bar of another net.
+    array set slots {
+        R1.g,gr 0 R1.g,vdda 2 R1.g,grb 3 R1.g,pe 3 R1.g,peb 4
+        R5.g,pra 0 R5.g,pna 0 R5.g,prb 0 R5.g,pnb 0
+        R5.g,nna 2 R5.g,nnb 2 R5.g,nra 3 R5.g,nrb 3
+    }
+
+    set north [expr {$e1 + 2.85}]
+    set south [expr {$e6 - 2.85}]
+    set east 18.8
+
+    # spine places over the decoding: column centres and column boundaries
+    set columns {xmdan1 xmdan2 xmdain xmdbn1 xmdbn2 xmdbin xmdcn1 xmdcn2 xmdcin xmddn1 xmddn2 xmddin}
+    for {set i 0} {$i < 12} {incr i} {
+        set c($i) [gate_x [lindex $columns $i]]
+        if {$i < 11} { set b($i) [between [lindex $columns $i] [lindex $columns [expr {$i + 1}]]] }
+    }
+
+    # summing nodes north, VCMI and VPUMP east
+    spine xp [stripe xrsp 2] R1.sd {} $north
+    spine xn [stripe xrsn 1] R1.sd {} $north
+    reach vcmi R1.sd $east
+    reach vpump R2.sd $east
+
+    # level shifter
+    spine gr [gate_x xmlspb] {R1.g R2.sd}
+    spine grb [gate_x xmlspa] {R1.g R2.sd}
+    spine peb [between xmlsin xmlsnb] {R1.g R2.sd}
+    spine vdda [gate_x xmlscb] {R1.g R2.sd}
+
+    # decoder outputs to the reference switch gates
+    spine pra $b(1) {R3.sd R3.g R4.sd R5.g}
+    spine nra $c(2) {R3.sd R4.sd R5.g}
+    spine nna $b(4) {R3.sd R3.g R4.sd R5.g}
+    spine pna $c(5) {R3.sd R4.sd R5.g}
+    spine prb $b(7) {R3.sd R3.g R4.sd R5.g}
+    spine nrb $c(8) {R3.sd R4.sd R5.g}
+    spine nnb $b(10) {R3.sd R3.g R4.sd R5.g}
+    spine pnb $c(11) {R3.sd R4.sd R5.g}
+
+    # inputs, references, supplies and bottom plates south
+    spine pa $c(0) R3.g {} $south
+    spine lo $b(2) R3.g {} $south
+    spine pab $c(3) R3.g {} $south
+    spine hi $b(8) R3.g {} $south
+    spine pe $c(6) R1.g {} $south
+    spine vdda 0.3 {R2.sd R4.sd R5.sd} {} $south
+    spine vssa 0.75 {R1.sd R2.sd R3.sd R6.sd} {} $south
+    spine vrefp $b(5) R5.sd {} $south
+    spine vrefn $b(9) R6.sd {} $south
+    spine bpa [stripe xrpap 3] {R5.sd R6.sd} {} $south
+    spine bna [stripe xrpan 1] {R5.sd R6.sd} {} $south
+    spine bnb [stripe xrpbn 1] {R5.sd R6.sd} {} $south
+    spine bpb [stripe xrpbp 1] {R5.sd R6.sd} {} $south
+    route
+    label_ports {xp xn bpa bpb bna bnb pa pab pe hi lo vrefp vrefn vcmi vpump vdda vssa}
+    gds write $out/mdac_ref12.gds
+
+    # what the switch cell needs to know of this one
+    set reference(south) $south
+    set reference(east) $east
+    set reference(shapes) $shapes
+    set reference(ports) [array get port_at]
+}
+
+proc draw_mdac_sw12 {} {
+    global out shapes reference
+
+    new_cell mdac_sw12
+    box values 0 0 0 0
+    getcell mdac_ref12 child 0 0 parent 0 0
+    identify xref
+    set shapes $reference(shapes)
+    array set ports $reference(ports)
+    set top $reference(south)
+    set west -0.33
+    set east $reference(east)
+
+    # Sampling and feedback switches, gates south toward the boosters, each p
+    # switch beside its n twin so that both sides' tracks cross the same
+    # devices. Their tap faces the one of the reference NMOS row.
+    set edge [expr {$top - 8.1 + 2.85}]
+    row S -0.3 $edge s "" 8 2 {
+        xsap sg13_lv_nmos 4 0.13 1  bpa inp  gsp vssa
+        xsan sg13_lv_nmos 4 0.13 1  inn bna  gsn vssa
+        xsbp sg13_lv_nmos 4 0.13 1  bpb inp  gsp vssa
+        xsbn sg13_lv_nmos 4 0.13 1  inn bnb  gsn vssa
+        xsfp sg13_lv_nmos 4 0.13 2  bpf inp  gsp vssa
+        xsfn sg13_lv_nmos 4 0.13 2  bnf inn  gsn vssa
+        xfbp sg13_lv_nmos 4 0.13 2  bpf outp gfp vssa
+        xfbn sg13_lv_nmos 4 0.13 2  bnf outn gfn vssa
+    }
+    set south [expr {$edge - 1.2}]
+
+    # bottom plates west, signal side east
+    foreach net {bpa bpb bpf bna bnb bnf} {
+        reach $net S.sd $west
+    }
+    foreach net {inp inn outp outn} {
+        reach $net S.sd $east
+    }
+
+    # the reference cell's bottom plates down to the switch row
+    foreach net {bpa bpb bna bnb} {
+        lassign $ports($net) layer x
+        spine $net $x S.sd [expr {$top + 0.15}]
+    }
+
+    # its other south ports on to this cell's south edge
+    foreach net {pa pab pe hi lo vrefp vrefn vdda} {
+        lassign $ports($net) layer x
+        spine $net $x {} [expr {$top + 0.15}] $south
+    }
+    lassign $ports(vssa) layer x
+    spine vssa $x S.sd [expr {$top + 0.15}] $south
+
+    # gates down to the south edge, clear of the spines passing through
+    foreach net {gsp gsn gfp gfn} x [list 1.95 3.6 11.0 [gate_x xfbn]] {
+        spine $net $x S.g {} $south
+    }
+    route
+
+    # summing nodes and the bias inputs of the reference cell, labelled here
+    foreach net {xp xn} {
+        lassign $ports($net) layer x y
+        wire m4 $net [expr {$x - 0.1}] [expr {$y - 0.75}] [expr {$x + 0.1}] $y
+    }
+    foreach net {vcmi vpump} {
+        lassign $ports($net) layer x y
+        wire m3 $net [expr {$x - 0.75}] [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+    }
+    set order {inp inn xp xn outp outn gsp gsn gfp gfn pa pab pe hi lo bpa bpb bpf bna bnb bnf vrefp vrefn vcmi vpump vdda vssa}
+    foreach net {xp xn vcmi vpump} {
+        lassign $ports($net) layer x y
+        set index [expr {[lsearch -exact $order $net] + 1}]
+        if {$layer eq "m4"} {
+            pin $net m4 $x [expr {$y - 0.15}] $index
+        } else {
+            pin $net m3 [expr {$x - 0.15}] $y $index
+        }
+    }
+    label_ports $order {xp xn vcmi vpump}
+    gds write $out/mdac_sw12.gds
+}
+
+foreach cell {units boot cmfb mdac_ref12 mdac_sw12} {
+    if {[catch draw_$cell message]} {
+        puts stderr "core12.tcl: $message"
+        exit 1
+    }
 }
 quit -noprompt

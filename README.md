@@ -62,7 +62,7 @@ The first two make targets below do all the set-up on a fresh machine:
 |---|---|
 | `make converter` | builds the back end for ngspice's d_cosim and runs the whole converter at typical (calibration, then the 64-sample record), printing its figures |
 | `make test` | unit tests of the measurement scripts, the back end's Icarus bench, the d_cosim smoke deck, and `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws the stage 1-2 core's cells in Magic into `build/layout/` (so far the MDAC unit array, `mdac_units.gds`) |
+| `make layout` | draws the cells of the stage 1-2 core in Magic into `build/layout/`, one GDS each (so far the MDAC unit array, the MDAC switch cell and its reference cell, the booster and the CMFB) |
 | `python3 scripts/cpu_account.py -- COMMAND` | runs the command, passes its exit status through and ends with its CPU minutes per signoff bench (over corners and samples), for the fault reruns and in total (`cpu: total`) |
 
 `.ci/run` installs what the project uses and runs `make test` under `scripts/cpu_account.py`.
