@@ -12,7 +12,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 TIMED = bash -c 'start=$$(date +%s); "$$@"; status=$$?; echo "time: $$(( $$(date +%s) - start )) s for $$*"; exit $$status' --
 
-.PHONY: all cosim converter slice strobe-sweep layout test test-units test-backend test-cosim signoff
+.PHONY: all cosim converter slice strobe-sweep calibration-range layout test test-units test-backend test-cosim signoff
 
 all: cosim
 
@@ -45,6 +45,10 @@ slice: cosim
 # strobe-delay sweep of stage 3, outside CI
 strobe-sweep:
 	for corner in tt ss_cold; do $(TIMED) $(SIGNOFF) sim sweeps/strobe.toml strobe_sweep --corner $$corner || exit 1; done
+
+# stage 3's input range in the calibration set-up, 30 mismatch samples a corner, outside CI
+calibration-range:
+	$(TIMED) $(SIGNOFF) sim sweeps/calibration.toml calibration_range --corner ss_cold,ff_cold --samples 30 -j $(JOBS) --out $(BUILD)/calibration_range
 
 # drawn cells of the stage 1-2 core. Magic exits 0 after an error at the script's
 # top level, so the output is removed first and must exist afterwards.

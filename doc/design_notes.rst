@@ -31,8 +31,9 @@ No DC operating point
    whole-converter operating point failed or put every OTA at a rail. The
    benches that run the whole converter give ``.ic`` values for every CMFB
    gate, OTA output and VPUMP, and the operating point then converges in
-   about two minutes. The power-up behaviour itself is BIAS's own bench and a
-   power-up run that is still pending.
+   about two minutes. The power-up behaviour itself is BIAS's own bench and
+   the power_up bench, which ramps VDDA from 0 with CLK running and no
+   ``.ic`` at all.
 
 Start from the wrong CMFB level
    The first decks started every CMFB gate at 0.7 V. The level that the

@@ -141,8 +141,10 @@ Two more cases were raised by reading the plan and the specification.
      - The back end waits ``SETTLE_CYCLES`` conversions (64, or 3.2 us)
        after reset and after CAL_START before its first forced conversion.
        The converter bench starts from its operating point and sets it to 2.
-     - ``tests/backend_tb.sv`` checks the wait. The power-up run that
-       checks the OTA outputs when the count ends is pending.
+     - ``tests/backend_tb.sv`` checks the wait. The ``power_up`` bench
+       ramps the supply from 0 and holds OTA-A's outputs and the stage 1
+       and 2 summing nodes on the edge where the count ends, at every
+       corner.
    * - R13
      - serious
      - A converter record at one cycle per record moves the input by
