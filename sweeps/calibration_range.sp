@@ -9,6 +9,11 @@
 * n + 2. The first nwarm samples run unforced while the deck leaves its
 * operating point. Then stage 2 is forced to -1 for four samples and to +1
 * for four, and the back end drops the first conversion of each level.
+*
+* The start from .ic upsets VCMI by about 100 mV at ff_cold, and it takes
+* many cycles to come back, so the residues still creep at the kept
+* conversions. With nwarm = 20 the figure at ff_cold moved by 0.36 mV
+* against nwarm = 4.
 .param tper=50n tfirst=5n vref=0.4 nwarm=4
 .param tstop={tfirst+(nwarm+8)*tper+tper/2+3n}
 
