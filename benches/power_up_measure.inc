@@ -25,9 +25,9 @@ else
 
   * At the edge stage 1 ends its amplification and stage 2 its reset. Stage
   * 1's summing nodes are taken at the end of their own reset, on the fall of
-  * CLK before the edge, because while amplifying they sit above VCMI by the
-  * charge that the selected pair's gates give up (35 to 48 mV in steady
-  * operation).
+  * CLK before the edge, because while amplifying they sit 35 to 48 mV above
+  * VCMI in steady operation, most likely from the charge that the newly
+  * selected pair's gates give up.
   let vcmat = missing
   let vcmiat = missing
   let vcmifall = missing

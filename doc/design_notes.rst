@@ -213,6 +213,20 @@ Slow supply ramp
    4 to 5 us on the 100 us ramp. The constant-gm device now has L = 4 um and
    the vcp sink is a long mirror. The worst case is 1.26 us.
 
+Summing nodes above VCMI while amplifying
+   A summing node ends its reset on VCMI, but in its amplification phase it
+   sits 35 to 48 mV higher in steady operation (stage 1 on the power_up
+   bench's 66th edge: 47.9 mV at tt, 47.4 at ss_hot, 35.2 at ss_cold and
+   48.2 at ff_cold). We take it to be the charge that the newly selected
+   pair's gates give up. The power_up figure therefore takes each summing
+   node at the end of its reset, and prints the amplifying level beside it.
+
+Output common mode off VCM in steady operation
+   OTA-A's SC CMFB holds the outputs 7.7 mV under VCM at ss_cold, 4.1 mV
+   under at ss_hot and 4.5 mV over at ff_cold (0.17 mV at tt), on the
+   power_up bench's 66th edge. It is the largest part of the power_up figure
+   at every corner.
+
 Comparators and flash
 ---------------------
 

@@ -43,10 +43,14 @@ ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
 | BIAS start-up, worst of 1 and 100 us ramps (bias_startup) | at most 2 us | 0.18 | 0.45 | 0.86 | 0.23 | `bias_startup` |
 | Stage-1 settling error in 22 ns (settling) | at most 0.25 mV | 0.19 | 0.10 | 0.039 | **0.28** | `settle` |
 | Stage-2 memory of the previous residue (memory) | at most 0.25 mV | 0.021 | 0.18 | **0.37** | 0.011 | `memory` |
+| Power-up, 66th CLK edge after reset at the end of a 1 us ramp: OTA-A's outputs from VCM, stage 1 and 2 summing nodes from VCMI at the end of their reset, largest (power_up_ready) | at most 15 mV | 0.17 | 4.1 | 7.7 | 4.5 | `power_up` |
 | Comparator offset, 3 sigma of 30 seeds (comparator_offset) | within +-60 mV | 41.5 | 44.7 | 42.4 | 39.8 | `comparator` |
 | Back-end self-check failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | | `logic` (Icarus) |
 
-Bold figures miss their limit. The comparator and OTA-A offset figures are
+Bold figures miss their limit. The power-up figure is the output common mode
+that OTA-A's CMFB holds in steady operation: in that run VCMI, VPUMP and stage
+1's summing nodes while amplifying moved by less than 0.01 mV over the last 10
+cycles before the edge. The comparator and OTA-A offset figures are
 the worst side of mean +- 3 sigma. The converter record also prints the step
 weights that calibration measured beside the nominal ones (stage 1: 804 and
 804 quarter counts against 815; stage 2: 434 and 435 against 439, at tt).
