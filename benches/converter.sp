@@ -77,11 +77,12 @@ rd3 bd3 d3 1k
 .ic v(xdut.ocp)=0.6 v(xdut.ocn)=0.6 v(xdut.odp)=0.6 v(xdut.odn)=0.6
 .ic v(xdut.vpump)={vdd+0.37}
 
-* Loose tolerances and a 1 ns step limit bound the run time. The trapezoidal
-* method rang on the latch outputs and stopped with a time step too small.
-* abstol and cshunt (0.01 fF on every node) got the run at tt past points where
-* Newton failed even at the smallest step; at ss_cold it still stops.
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e11 cshunt=1e-17 klu
+* Keep chgtol at 1e-14 or below. At 1e-13 the truncation-error test ignored
+* every node under about 100 fF, so steps of 60 to 110 ps crossed the
+* comparators' regeneration (30 ps at ss_hot), Newton diverged, and the
+* retries, which start from the diverged iterate, failed down to the smallest
+* step. The trapezoidal method rang on the latch outputs.
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 rshunt=1e11 cshunt=1e-17 klu
 .save v(vinp) v(vinn) v(xdut.xfront.xcore.xmdac1.xref.gr) v(xdut.vcmi) v(vdda)
 + v(xdut.xfront.xcore.b1pf) v(xdut.xfront.xcore.b1nf) v(xdut.xfront.xcore.x1p) v(xdut.xfront.xcore.x1n)
 + i(vdda) i(vrefp) i(vrefn) i(vcm)

@@ -61,22 +61,85 @@ Converter CPU time (open)
    43.8 at ss_hot and 42.6 at ff_cold, against the 30 planned. At tt that is
    139,000 Newton iterations at about 19 ms each, and 6,754 of the 30,127
    time points were rejected.
+   With ``chgtol=1e-14``, which it needs to run to its end (see the next
+   entry), the bench takes 62 to 68 CPU-minutes per corner.
 
-Time step too small (open at ss_cold)
-   The converter stopped with "timestep too small" at 0.86, 2.41 or 3.53 us
-   with trapezoidal integration, and also with gear integration at tt and at
-   ss_cold, each time within a few nanoseconds of a clock edge, when a phase
-   starts. The time step was cut by eight on every failed Newton solution
-   down to 1.25e-21 s, so Newton failed even on an almost zero step, and no
-   node or device was named. ``xmu``, ``itl4``, ``reltol``, ``xtrtol`` and
-   the step limit only moved the failure. The deck carries two changes.
-   d_cosim cannot abandon a time step, so when the back end answers sooner
-   than its output delay it cuts the analog step short. With the delay at 1.2
-   ns, above the 1 ns step limit, no step is cut, and the back end's force
-   and dither outputs then change 1.2 ns after the clock edge, well inside
-   the phase. ``abstol=1e-10`` and ``cshunt=1e-17`` (0.01 fF on every node)
-   then got the run at tt through. At ss_cold every set of options tried
-   still stops, now at 0.28 us, so the converter row has no figure there yet.
+Time step too small in the converter
+   Some converter runs stopped with "Timestep too small ... cause
+   unrecorded" 0.7 to 2.5 ns after a clock edge. We reproduced two stops
+   and saved every node over the last 10 ns before each: the converter bench
+   at ss_hot, which stopped at 4.05628 us, 1.28 ns after a rising edge, and
+   the deck before the wire loads at ff_cold, which stopped at 2.15616 us,
+   1.16 ns after a rising edge. At each last point ngspice made 12 or 13
+   attempts of 101 Newton iterations (1212 and 1313 in all), from a step of
+   60 to 300 ps down to 1e-20 s. At ss_hot the eight even-stage comparators
+   were regenerating after ``ste``. At ff_cold the non-overlap gap was
+   ending, and ``e1`` was about to flip the reset-gate level shifters of all
+   eight MDACs. No node was outside the supplies, none was NaN, and the PSP
+   noise nodes sat at 0 V.
+
+   Three facts explain the stops. The truncation-error test allows a
+   charge error of reltol times the larger of the charge and chgtol. With
+   ``chgtol=1e-13`` that is 1e-16 C on every node under about 100 fF, or
+   about 25 mV on a 4 fF latch node, so the test never shortened a step for
+   a latch. Steps of 60 to 110 ps then crossed a regeneration whose time
+   constant is near 30 ps at ss_hot (the comparators' differential output
+   grew 1.44 times in 11.8 ps in a 9-cycle copy of the deck), and Newton had
+   to jump the whole decision in one step. Next, the kit's PSP and rppd
+   models are compiled Verilog-A. ngspice's source shows that it evaluates
+   them at the last Newton iterate and that a rejected step does not
+   restore the last accepted solution, so every retry starts from the
+   diverged iterate, and smaller steps could not recover. Finally, "cause
+   unrecorded" means that a device rather than a node reported
+   non-convergence in the last iteration. Neither kit model does so (their
+   sources use no limiting), which leaves the adc_bridge, whose inputs
+   ngspice limits to 0.1 V or 25 % per iteration. Some comparator output was
+   therefore still moving by that much between iterations at a 1e-20 s
+   step.
+
+   The same event shows up without a stop. In the full ss_hot run the
+   accepted step fell 50 to 300 times (two or three failed attempts in a
+   row) 1.28 ns after the rising edge in 21 of the 40 calibration cycles.
+   There the back end's dither change at 1.2 ns adds a breakpoint, after
+   which ngspice restarts with backward Euler and a step near 10 ps, close
+   to the regeneration time constant. A 14-cycle copy of the deck at ss_hot
+   has five of these cascades. With ``abstol=1e-12`` it still has five, and
+   with ``chgtol=1e-14`` it has none, at 1.86 times the CPU time (455 s
+   against 245 s).
+
+   The deck now uses ``chgtol=1e-14``, which is ngspice's default. It keeps
+   the two changes made earlier: d_cosim's output delay of 1.2 ns, above the
+   1 ns step limit, because d_cosim cannot abandon a time step and an
+   earlier answer would cut the analog step short, and ``cshunt=1e-17``.
+   The converter bench with the mended deck gave:
+
+   ========  ============  =========  =======  =======  =========  ==================  =========
+   Corner    Run           error_lsb  rms_lsb  sndr_db  CPU-min    Points (rejected)   Newton
+   ========  ============  =========  =======  =======  =========  ==================  =========
+   ss_hot    to the end    2.35       0.486    56.3     63.3       66,911 (17,930)     228,760
+   ss_cold   to the end    2.91       0.544    55.5     67.5       70,617 (18,950)     245,635
+   ff_cold   to the end    2.11       0.458    57.0     62.2       66,594 (17,760)     225,350
+   ========  ============  =========  =======  =======  =========  ==================  =========
+
+   The same bench with ``chgtol=1e-13``, run on the same day, gave at tt
+   2.07 LSB (35.9 CPU-minutes, 31,851 points with 7,051 rejected, 130,212
+   iterations), at ss_cold 2.89 LSB (36.9, 31,851 with 7,000, 134,308), at
+   ff_cold 1.79 LSB (35.4, 31,822 with 7,124, 128,781), and stopped at
+   ss_hot at 4.05628 us after 25.5 CPU-minutes. CPU-minutes are user time
+   on a machine shared with other runs. The step cascades of the kind above
+   went from 21 to none at ss_hot, and one at 1.106 us remains at ss_cold
+   (it was there before too). The errors moved by up to 0.3 LSB with the
+   tolerance, so ss_cold's 2.91 LSB against its limit of 3 lies within that
+   spread.
+   The mended deck has not been run at tt yet.
+
+   Two things we tried did not help the search. A run paused with ``stop
+   when`` and resumed does not repeat the original step history, because
+   ngspice sets up the analysis again on ``resume``, so options cannot be
+   tried at a stop that way. And a 0.8 ns step limit at ff_cold ran to the
+   end, which says nothing either way about a stop that moves. We did not
+   run the deck without d_cosim, with Sparse instead of KLU or with
+   trapezoidal integration after this change.
 
 Converter error at typical, four attempts
    The ``converter`` bench at tt (9.0625 MHz, -1 dBFS, 64 samples after
