@@ -74,8 +74,8 @@ Time step too small in the converter
    attempts of 101 Newton iterations (1212 and 1313 in all), from a step of
    60 to 300 ps down to 1e-20 s. At ss_hot the eight even-stage comparators
    were regenerating after ``ste``. At ff_cold the non-overlap gap was
-   ending, and ``e1`` was about to flip the reset-gate level shifters of all
-   eight MDACs. No node was outside the supplies, none was NaN, and the PSP
+   ending, and ``e1`` was about to flip the reset-gate level shifters of the
+   four odd stages, whose cross-coupled loads regenerate like a latch. No node was outside the supplies, none was NaN, and the PSP
    noise nodes sat at 0 V.
 
    Three facts explain the stops. The truncation-error test allows a
