@@ -20,7 +20,7 @@ vinn inns 0 pwl(0 0.6 {tc+5*tper} 0.6 {tc+5*tper+0.2n} {0.6-prev*vfs} {tc+6*tper
 + {tc+6*tper+0.2n} {0.6-xin*vfs} {tc+7*tper} {0.6-xin*vfs} {tc+7*tper+0.2n} 0.6)
 rinn inns vinn 50
 
-.options method=gear reltol=1e-4 rshunt=1e11 gmin=1e-11 klu
+.options method=gear reltol=1e-4 rshunt=1e11 gmin=1e-11
 .save v(xfront.oap) v(xfront.oan) v(p1e) v(p2e) v(p2) v(sela) v(vdda) v(xfront.xcore.gca1)
 .tran 0.2n 110n
 

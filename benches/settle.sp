@@ -25,7 +25,7 @@ vinnc inns inna pwl(0 0 {tc+6*tper} 0 {tc+6*tper+0.2n} {vfs} {tc+7*tper} {vfs} {
 rinn inns vinn 50
 
 .csparam tperc = {tper}
-.options method=gear reltol=1e-4 rshunt=1e11 gmin=1e-11 klu
+.options method=gear reltol=1e-4 rshunt=1e11 gmin=1e-11
 .save v(xfront.oap) v(xfront.oan) v(p2e) v(p2) v(sto) v(vdda) v(xfront.xcore.xmdac1.xref.nrb)
 .tran 0.2n 110n
 
