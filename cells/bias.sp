@@ -44,7 +44,8 @@ xbfo vcnbuf vcn bt vssa sg13_lv_nmos w=80u l=0.5u ng=16  $ matches xbfi
 xbft bt vbn vssa vssa sg13_lv_nmos w=88u l=1u ng=16  $ 15 core currents
 xbfd bd bd vdda vdda sg13_lv_pmos w=80u l=0.5u ng=16  $ mirror load
 xbfm vcnbuf bd vdda vdda sg13_lv_pmos w=80u l=0.5u ng=16  $ matches xbfd
-xccn vcn vssa cap_cmim w=81u l=81u  $ about 10 pF, holds vcn through each pair select
+xccn1 vcn vssa cap_cmim w=57u l=57u  $ two halves of about 10 pF, each under the 5625 um2 MIM limit; hold vcn through each pair select
+xccn2 vcn vssa cap_cmim w=57u l=57u  $ as xccn1
 
 * P cascode gate
 * The sink runs at low density and L = 10 um, so vcp's current barely moves
