@@ -12,7 +12,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 TIMED = bash -c 'start=$$(date +%s); "$$@"; status=$$?; echo "time: $$(( $$(date +%s) - start )) s for $$*"; exit $$status' --
 
-.PHONY: all cosim converter slice strobe-sweep calibration-range layout test test-units test-backend test-cosim signoff
+.PHONY: all cosim converter slice inputs crossings strobe-sweep calibration-range layout test test-units test-backend test-cosim signoff
 
 all: cosim
 
@@ -41,6 +41,35 @@ slice: cosim
 	  awk '/^\[\[cell\]\]/{keep=1} /^\[\[(bench|fault)\]\]/{keep=0} keep' signoff/mosaic_pipe.toml; \
 	  printf '[[bench]]\nname = "converter_slice"\ndeck = "$(BUILD)/slice/converter_slice.sp"\nminutes = 60\n'; } > $(BUILD)/slice/slice.toml
 	$(TIMED) $(SIGNOFF) sim $(BUILD)/slice/slice.toml converter_slice --corner $(CORNER) -j $(JOBS)
+
+# the converter at tt with other inputs and clock duty cycles, outside CI.
+# Each run is NAME:peak per side in V:bin of 64:clock high time over the period.
+INPUT_RUNS ?= nyquist_fullscale:0.1977:31:0.5 small_slow:0.02:3:0.5 duty45:0.17825:29:0.45 duty55:0.17825:29:0.55
+inputs: cosim
+	mkdir -p $(BUILD)/inputs
+	{ printf 'kind = "models"\nkit = "ihp-sg13g2"\n[models]\nno_liberty = "input and clock runs"\n\n'; \
+	  sed -n '/^\[\[corner\]\]/,/^$$/p' signoff/mosaic_pipe.limits.toml; \
+	  awk '/^\[\[cell\]\]/{keep=1} /^\[\[(bench|fault)\]\]/{keep=0} keep' signoff/mosaic_pipe.toml; } > $(BUILD)/inputs/inputs.toml
+	for run in $(INPUT_RUNS); do \
+	  set -- $$(echo $$run | tr : ' '); name=$$1; peak=$$2; bin=$$3; duty=$$4; \
+	  sed -e 's#\.\./cells/#../../cells/#' -e "s/^\.param apeak=.*/.param apeak=$$peak fin={$$bin\/(64*tper)}/" \
+	    -e "s#{tper/2-100p}#{$$duty*tper-100p}#" benches/converter.sp > $(BUILD)/inputs/$$name.sp; \
+	  amplitude=$$(python3 -c "print(2*$$peak)"); \
+	  printf '\n[[bench]]\nname = "%s"\ndeck = "$(BUILD)/inputs/%s.sp"\npost = "python3 scripts/converter_post.py --cycles %s --samples 64 --amplitude %s"\nminutes = 120\n' \
+	    $$name $$name $$bin $$amplitude >> $(BUILD)/inputs/inputs.toml; \
+	done
+	for run in $(INPUT_RUNS); do \
+	  $(TIMED) $(SIGNOFF) sim $(BUILD)/inputs/inputs.toml $${run%%:*} --corner tt -j 1 --out $(BUILD)/inputs/$${run%%:*} > $(BUILD)/inputs/$${run%%:*}.log 2>&1 & \
+	done; wait
+	grep -h -E '^(error_lsb|rms_lsb|sndr_db|time:)' $(BUILD)/inputs/*.log
+
+# each block's shortest bench and the converter at the crossed corners, outside CI
+CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
+CROSSING_BENCHES ?= ota_ac bias_startup comparator power_up memory settle converter
+crossings: cosim
+	for bench in $(CROSSING_BENCHES); do \
+	  $(TIMED) $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings/$$bench; \
+	done
 
 # strobe-delay sweep of stage 3, outside CI
 strobe-sweep:

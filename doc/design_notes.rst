@@ -194,27 +194,17 @@ DC gain below 54 dB
    gates are pulled to ground as before. The gain is 57.3 to 63.5 dB over
    corners and 48.5 dB at swing at ss_hot.
 
-Booster loop slower than the MDAC loop (open)
-   The booster loop must cross over above the MDAC loop (beta x GBW). In
-   ota_ac on the schematic it crosses under it at OTA-A pair b at tt (0.99),
-   ss_cold (0.84, 86.7 against 103.5 MHz) and ff_cold (0.99), and at ss_cold
-   pairs b of OTA-B and OTA-C fall under as well. Pair b drives stage 3's
-   300 fF instead of stage 2's 650 fF, so its MDAC loop is the fastest. The
-   booster loop crosses near 0.85 gm/(2 pi C), with 80 uS at 6.6 uA at tt
-   and 64 uS at 3.9 uA at ss_cold into about 100 fF at the cascode gate,
-   where most of the cascode's 125 fF of Cgs is bootstrapped by the 0.85
-   gain from gate to source. The booster sink mirrors xref, but its 0.5 um
-   fingers have a threshold 17 mV (tt) to 30 mV (ss_cold) above xref's
-   single 6 um finger, so the sink carries 82 % of its mirror ratio at tt
-   and 58 % at ss_cold, while the input pair keeps its 2.0 mS. The upper
-   side has room: the unboosted amplifier's second pole, at the cascode
-   sources, lies 11 to 17 times above the booster crossover, and the booster
-   loops keep 87 to 97 degrees of margin. About 1.8 times the booster gm at
-   ss_cold would place the booster at 1.5 times pair b's crossover, for
-   example with sinks drawn at xref's finger width and booster width and
-   current doubled, and then xcns and the replica xcnd in BIAS must follow
-   the new booster current. The OTA is not resized yet, because the drawn
-   core fixes its sizes.
+Booster loop slower than the MDAC loop
+   The booster loop must cross over above the MDAC loop (beta x GBW). On the
+   first boosted OTA it crossed under it at OTA-A pair b, 0.84 of it at
+   ss_cold (86.7 against 103.5 MHz), because the booster's 64 to 80 uS drove
+   about 100 fF at the cascode gate, and because the booster sinks, drawn as
+   0.5 um fingers, sat 17 mV (tt) to 30 mV (ss_cold) above xref in
+   threshold and carried only 58 to 82 % of their mirror ratio. The booster
+   is now 12 um wide in 8 fingers and each sink is one 4 um finger, with
+   xcns and the replica xcnd in BIAS following the booster current. ota_ac
+   now gives the booster crossover 1.29 to 1.34 times the MDAC loop's over
+   the four corners, and the row ota_booster_above_loop holds.
 
 OTA-A offset at 3 sigma (open)
    ota_offset at tt over 30 fixed-seed samples gives 4.12 mV at 3 sigma
@@ -227,13 +217,69 @@ OTA-A offset at 3 sigma (open)
    full weight. A larger input pair, or a load at lower gm/Id, would bring
    it down, and the load's lower gm/Id costs swing window at ss.
 
-Slow cascode gates after a pair change (open)
+Slow cascode gates after a pair change
    During the select overlap the newly selected pair's drains sit near the
    tail voltage, close to the booster's target, so the booster barely
-   conducts. The gate slews only once the old pair lets go, and then follows
-   the 11 mV droop of vcn while its buffer recovers. It reaches 90 % in
-   4.7 ns and 5 mV in 16 ns, against 0.6 ns and 8 ns for the plain cascode.
-   A precharge from a replica gate level would need a new BIAS port.
+   conducts. The gate slews only once the old pair lets go, and with the
+   first 4 um boosters it took 6 to 7 ns to reach 90 % at ss_hot and
+   ss_cold, while the tail node collapsed to about 50 mV as the old pair's
+   switch opened. The 12 um boosters charge the gate about three times
+   faster. The memory bench prints the time from the select until the gate
+   is within 1 mV of its final level (cascode_gate_ns), which is 18.6 ns at
+   tt, 20.4 at ss_hot, 20.5 at ss_cold and 16.4 at ff_cold. The last
+   millivolt follows the recovery of vcn, not the booster.
+
+Settling tail from vcn droop
+   At tt the settle error kept falling after 22 ns with a time constant near
+   20 ns. Each select charges the new cascode gates from vcn, which dipped
+   31 mV and recovered through its buffer, and OTA-A's gain moved from 758 to
+   975 as the pair drains followed vcn back up. The vcn buffer now has four
+   times the gm (80/0.5 um mirror, 88/1 um tail, both in 16 fingers), and
+   the tt settle error fell to 0.039 mV.
+
+Amplification phase at the slow corners
+   With the clock's duty cycle fixed, the amplification phase came out at
+   only 20.8 to 20.9 ns at ss_hot and ss_cold, because the non-overlap
+   delays grow there. The settle and memory benches measure the phase in a
+   first 110 ns run and then set the clock's low time so that the phase
+   lasts exactly 22 ns at every corner.
+
+Memory measured during start-up
+   At ss_cold the memory bench took the shift from the third sample after
+   start-up. A run with that phase stretched dropped stage 1's shift from
+   0.125 mV to 0.022 mV, so the figure was still settling from start-up and
+   not charge kept from the previous residue. The bench now takes sample 7,
+   which gave 0.055 mV there.
+
+Operating point of the stage 1-2 rig with KLU
+   With KLU the transient's operating point failed at ss_hot, stopping on a
+   node of the clock generator. The sparse solver converges by source
+   stepping, so settle and memory run without KLU. ota_ac needs gmin = 1e-11
+   at ss_cold for the same reason.
+
+Settling at ss_hot (open)
+   The settle row asks for 0.25 mV after 22 ns. ss_hot is the only corner
+   that misses (0.308 mV at -0.39 V, against 0.039 at tt, 0.075 at ss_cold
+   and 0.008 at ff_cold). The attempts so far, each with settle at ss_hot:
+
+   ======================================================  ==========  ========================
+   Change                                                  Error, mV   Side effect
+   ======================================================  ==========  ========================
+   wire loads added, first boosters (baseline)             0.91
+   12 um boosters, wide-finger sinks, 4x vcn buffer        0.31        kept
+   selects overlapping 1.4 ns longer (NAND and RC)         0.40        memory worse
+   tail 250 uA, loads 280/0.5 um, P cascodes 500 um        0.25        gain 53.6 dB at ss_hot
+   as above, N cascodes at L = 0.4 um                      0.16 (a)
+   as above, P cascodes 700/0.5 um                         none (b)    gain 53.5 dB, 25 at swing
+   tail 225 uA, N cascodes at L = 0.4 um                   0.31 (a)
+   ======================================================  ==========  ========================
+
+   (a) At +0.39 V only, because the run was stopped before the other
+   levels. (b) Stopped before its first level, once ota_ac had shown the gain.
+
+   More tail current settles faster, but at 1.08 V it leaves the boosters
+   only about 0.15 V of Vsd (their Vsg less the cascode's Vgs), so the gain
+   row fails first. The OTA keeps the 200 uA design.
 
 Late start-up of vcn at ss_hot
    With vcn as the booster supply, its replica branch first took its

@@ -31,8 +31,7 @@ so and has a row in ``signoff/pending``.
        ``ota_ac`` prints ``gain_a_db`` with the idle pair in place and
        ``gain_a_noidle_db`` without it. The planted fault
        ``shared_cascode`` puts both pairs on pair a's boosted cascodes and must
-       fail ``memory``. It gives 0.27 mV at tt, but the row already fails at
-       ss_cold without it, so the fault check stays pending.
+       fail ``memory``, which now holds at every corner without it.
    * - R2
      - serious
      - A noiseless transient gives identical codes, so averaging adds
@@ -153,3 +152,70 @@ Two more cases were raised by reading the plan and the specification.
      - The converter record is fixed at bin 29 of 64 (9.0625 MHz) at every
        corner.
      - ``converter`` at every corner.
+
+
+Corners, drawn core and model
+-----------------------------
+
+A second review read the first cut's netlists, CI run and records against
+the plan for the corners, the drawn core and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - serious
+     - ``cells/mdac.sp`` chose its switches with ``.if``, which the sign-off netlister drops, so every MDAC carried both switch sets and every first-cut figure came from that circuit.
+     - Two MDAC parents with no conditionals, ``mdac_boot`` (bootstrapped switches, stages 1 to 4) and ``mdac_tg`` (transmission gates), over the leaf cells ``mdac_ref``, ``mdac_caps`` and ``mdac_units``. Every row was measured again (Baselines).
+     - ``tests/test_cells.py`` fails on any conditional under ``cells/``. LVS of the drawn core, once it is assembled.
+   * - S2
+     - serious
+     - The SNDR row needs the noiseless record within about 0.30 LSB RMS, and no figure showed it.
+     - The converter bench prints ``rms_lsb`` and ``sndr_db`` (sine fit) beside ``error_lsb``. Where a corner misses, the error is located stage by stage.
+     - ``converter`` at every corner. The record is 0.46 to 0.54 LSB RMS over the corners (open, see the design notes). The 10-cycle slice at ten times tighter reltol is the ``slice`` make target.
+   * - S3
+     - serious
+     - The memory and settling remedies aimed at causes that the figures ruled out, and the settle reference stretched every low phase, so it did not share the measured phase's history.
+     - The settle reference stretches only the measured phase. The benches set the amplification phase to exactly 22 ns, and memory is taken in steady state (sample 7). The causes found are in the design notes.
+     - ``settle`` prints the error at +0.39 V, -0.39 V and zero, ``dac_delay_ns`` and ``strobe_to_dac_ns``. ``memory`` prints ``cascode_gate_ns``. ``ota_ac`` prints the booster crossover against the MDAC loop and the second pole. Settling at ss_hot is open (0.308 mV).
+   * - S4
+     - serious
+     - Coupling from stage 1's summing node to the OTA outputs, the ga1 booster gates and MDAC2's bottom plates carries the previous residue into stage 1.
+     - Summing nodes in a grounded shield, crossed only at right angles on non-adjacent layers.
+     - Not run yet: the core is not assembled. The x1p and x1n couplings will be printed after extraction and held to 0.015 fF, and memory will run on the extracted core at ss_cold first.
+   * - S5
+     - serious
+     - With noise, each calibrated weight from 4 conversions a level adds about 3.4e-8 V2, which leaves the SNDR row at 55.8 to 56.1 dB at 85 C.
+     - The model's calibration averages 32 conversions a level (CAL_AVG = 5). The transistor record keeps CAL_AVG = 2.
+     - model_sndr, not written yet.
+   * - S6
+     - serious
+     - CI took about 255 CPU-minutes, about 130 minutes on a 2-core machine.
+     - Settle and memory run on the stage 1-2 core with its clock, comparators and stage 3 as load. Each bench's ``minutes`` is its budget.
+     - ``scripts/cpu_account.py`` prints each bench's CPU time and the total at the end of the CI log.
+   * - S7
+     - serious
+     - The converter deck stopped with a time step too small in most runs, 0.7 to 2.5 ns after a clock edge.
+     - chgtol at 1e-14: at 1e-13 the truncation-error test ignored every node under about 100 fF, so single steps crossed the comparators' regeneration (design notes).
+     - ``converter`` runs to its end at every corner. The crossings and the duty-cycle runs are outside CI.
+   * - S8
+     - moderate
+     - Model agreement allows about 11 codes one count apart in 64, and flash kick-back and OTA-A's gain at swing can flip 10 to 14.
+     - The model takes the flash thresholds in place and each OTA's static transfer.
+     - model_rms_lsb, not written yet.
+   * - S9
+     - moderate
+     - BIAS's 10 pF vcn capacitor was one 81 x 81 um MIM, over the kit's 5625 um2.
+     - Two 57 x 57 um MIM capacitors.
+     - DRC of the drawn BIAS, and of the core once it is assembled.
+   * - S10
+     - moderate
+     - The schematics carried no wire loads.
+     - Estimated wire loads (``cw`` capacitors) in core12, stages34, stages_tg, front and pipeline, to be removed inside the drawn core.
+     - Every row was measured with them (Baselines).

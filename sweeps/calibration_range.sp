@@ -54,11 +54,12 @@ xfront vinp vinn vrefp vrefn vcm clk s1hi s1lo s2hi s2lo s3hi s3lo s4hi s4lo
 .ic v(xfront.oap)=0.6 v(xfront.oan)=0.6 v(obp)=0.6 v(obn)=0.6
 .ic v(vpump)={vdd+0.37}
 
-* trtol = 30 and a 1 ns step limit cut the run from 5.5 to 3.2 CPU-minutes at
-* ss_cold and moved the figure by 0.03 mV against the settle bench's settings.
-* KLU is left out because with it the operating point failed (a singular
-* matrix at CLKGEN's g1) in one mismatch sample at ff_cold.
-.options method=gear reltol=1e-4 trtol=30 rshunt=1e11
+* A 1 ns step limit keeps the run short. trtol = 30 cut it further, but
+* then 3 of 30 samples at ss_cold stopped at 82 ns with a time step too small
+* on vrefp, so trtol stays at its default. KLU is left out because with it
+* the operating point failed (a singular matrix at CLKGEN's g1) in one
+* mismatch sample at ff_cold.
+.options method=gear reltol=1e-4 rshunt=1e11
 .save v(xfront.oap) v(xfront.oan) v(p1e) v(vdda)
 .tran 0.2n {tstop} 0 1n
 .include calibration_range_measure.inc

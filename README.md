@@ -67,6 +67,8 @@ The first two make targets below do all the set-up on a fresh machine:
 | `make converter` | builds the back end for ngspice's d_cosim and runs the whole converter at typical (calibration, then the 64-sample record), printing its figures |
 | `make test` | unit tests of the measurement scripts, the back end's Icarus bench, the d_cosim smoke deck, and `signoff run` on every configuration in `signoff/` |
 | `make calibration-range` | runs stage 2's forced levels at zero input over 30 mismatch samples at ss_cold and ff_cold and prints stage 3's input range (outside CI, a few CPU-hours) |
+| `make crossings` | runs each block's shortest bench and the converter at the crossed corners of `sweeps/crossings.toml` (fast devices hot at 1.08 V, and each device corner against the other end of the passives), outside CI |
+| `make inputs` | runs the converter at tt near Nyquist at -0.1 dBFS, at -20 dBFS at a low frequency, and with 45 % and 55 % clock duty cycles, outside CI |
 | `make layout` | draws the cells of the stage 1-2 core in Magic into `build/layout/`, one GDS each (so far the MDAC unit array, the MDAC switch cell and its reference cell, the booster and the CMFB) |
 | `python3 scripts/cpu_account.py -- COMMAND` | runs the command, passes its exit status through and ends with its CPU minutes per signoff bench (over corners and samples), for the fault reruns and in total (`cpu: total`) |
 
@@ -89,7 +91,7 @@ which CI prints.
 | `sim/` | the back end's d_cosim wrapper, with its log |
 | `scripts/` | measurements on the converter record |
 | `tests/` | unit tests, the back end's bench, the d_cosim smoke deck, and under `tests/cases/` the synthetic decks that test the bench measurements |
-| `sweeps/` | the strobe-delay sweep and the calibration-range run, outside CI by `make strobe-sweep` and `make calibration-range` |
+| `sweeps/` | the strobe-delay sweep, the calibration-range run and the crossed corners, outside CI by `make strobe-sweep`, `make calibration-range` and `make crossings` |
 | `layout/` | the Magic script that draws the stage 1-2 core, and the picture script for the documents |
 | `doc/` | block ports, design review, design notes, strobe-delay sweep, calibration range, layout |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
