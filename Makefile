@@ -53,16 +53,17 @@ calibration-range:
 # drawn cells of the stage 1-2 core, all from one Magic run. Magic exits 0 after
 # an error at the script's top level, so the outputs are removed first and must
 # exist afterwards.
-LAYOUT_CELLS := mdac_units boot cmfb mdac_ref12 mdac_sw12
+LAYOUT_CELLS := mdac_units boot cmfb mdac_ref12 mdac_sw12 bias
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/core12.tcl
+$(LAYOUT_GDS) &: layout/core12.tcl layout/extblock.py
 	mkdir -p $(BUILD)/layout
 	rm -f $(LAYOUT_GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/core12.log 2>&1 || { tail -n 20 $(BUILD)/layout/core12.log; exit 1; }
 	for gds in $(LAYOUT_GDS); do test -s $$gds || { tail -n 20 $(BUILD)/layout/core12.log; exit 1; }; done
+	$(KLAYOUT) -zz -r layout/extblock.py -rd gds=$(BUILD)/layout/bias.gds
 
 # picture of the unit array for doc/layout.rst
 doc/mdac_units.png: $(BUILD)/layout/mdac_units.gds layout/snapshot.py

@@ -7,10 +7,11 @@ draws the straps and wires between them by coordinates. So far it draws the
 cells that the core will place, each as a cell of its own: the unit-capacitor
 array of one MDAC (``mdac_units``, placed twice), the MDAC switch cell
 (``mdac_sw12``, placed twice) with its reference cell (``mdac_ref12``), the
-bootstrapped gate driver (``boot``, placed six times) and the common-mode
-feedback (``cmfb``). OTA-A and BIAS are not drawn yet. ``make layout`` writes
-one GDS a cell into ``build/layout/``, and ``make doc/mdac_units.png`` redraws
-the picture below from ``mdac_units.gds`` with ``layout/snapshot.py``.
+bootstrapped gate driver (``boot``, placed six times), the common-mode
+feedback (``cmfb``) and the bias generator (``bias``). OTA-A is not drawn yet.
+``make layout`` writes one GDS a cell into ``build/layout/``, and ``make
+doc/mdac_units.png`` redraws the picture below from ``mdac_units.gds`` with
+``layout/snapshot.py``.
 
 Floorplan
 ---------
@@ -215,6 +216,19 @@ The generator needs the following help on this kit:
 * Magic's ntap type is the tie device and draws nBuLay under its well. Two
   wells 0.7 µm apart then failed NBL.b, so the ties use plain tie diffusion
   (nsd and psd) instead.
+* Above the minimum length (0.5 µm and longer were checked), the generator
+  ends each stripe's Metal2 only 0.105 µm short of the gate pads. A bar across
+  all the pads at the pad line failed M2.b against every inner stripe of the
+  first BIAS drawing, so for these devices the bar covers only the pads'
+  outer part, and a lone pad under its own track is widened outward only.
+* The DRC deck checks Metal2 spacing between shapes of one net as well. A
+  riser that ends within 0.21 µm of the facing row's gate bar fails M2.b even
+  on the bar's own net, so a net that both rows of a shared gate channel use
+  takes a middle slot (vpg in BIAS).
+* Magic writes its rppd resistors without EXTBlock (111/0), and signoff's
+  LVS then sees no resistor at all. ``layout/extblock.py`` adds the block,
+  0.18 µm around the poly (rule Rppd.d), to every rppd cell after Magic has
+  written the GDS.
 
 MDAC switch cell
 ----------------
@@ -345,6 +359,91 @@ The cell is 27.3 x 23.8 µm (649.7 µm²). It has no DRC violation, netgen
 matches its 24 transistors, 6 MIMs and 11 ports, and the extraction finds
 88.1 fF of wiring capacitance.
 
+BIAS
+----
+
+``bias`` is ``cells/bias.sp`` as it stands. Its transistors and resistors form
+a block of about 91 x 57 µm in the middle of the cell, and its MIM capacitors stand
+around the block in two tiers. The transistor rows run from north to south as
+follows.
+
+====  =========================================  ==================================
+Row   Devices                                    Placement
+====  =========================================  ==================================
+P1    xcns, xcnr, xcnp, xfbp, then xpap and       gates south, vpump well apart
+      xpbp in their own well on vpump
+P2    xmirp, xsrcp, xsrcp, xmirp (each half of   gates north, facing P1
+      its device), xcmip, xcpd
+P3    xbfd, xbfm, xbfm, xbfd (halves), xcnd,     gates south, tie strip 1.6 µm
+      xcpp, xbpc, xbpl, xckp, xckbp, xsup        from P2's
+N1    xbfi, xbfo, xbfo, xbfi (halves), xbft,     gates north, each input half
+      xckn, xckbn, xpan, xpbn, xpre              under its load half
+N2    xdeg (first half), xref, xdeg (second      gates south, tie strip 1.0 µm
+      half)                                      from N1's
+N3    xcpg, xcpn, xsdn, xskick, xbpn, xpbk,      gates north
+      xcmin, xfbf, xfbr, xpbf
+====  =========================================  ==================================
+
+P1 and P2 share one gate channel, in which the mirror gate vpg takes the middle
+slot. Every other row has a gate channel of its own. The constant-gm pair
+(xmirp and xsrcp) and the vcn buffer's input pair and mirror are drawn as
+halves in the order A B B A, so that their centroids coincide. Where the
+schematic gives a wide device one finger, the drawing splits it into fingers
+of 2 to 5 µm (xfbp, xcpd, xcpp, xbpc, xbpl, and the clock drivers and pump
+switches). netgen compares the total width, so LVS still matches, but the
+extracted junctions differ slightly from what the kit computes for the
+schematic.
+
+The five rppd resistors are vertical bars east of the rows, at a pitch of
+2 µm, with their north heads on one line. xrfb (98.6 µm) is two bars of
+49.3 µm in series, joined on Metal1 at their north heads. Each other head
+rises on Metal2 to its net's track in the nearest row.
+
+The capacitors stand as follows. Every top plate leaves on a TopMetal1 strap to
+a TopVia1 beyond its Metal5 plate, and from there reaches a spine of its net
+on Metal5, or on Metal4 where it passes under a neighbouring capacitor.
+
+====================  ========================================  ==================
+Place                 Capacitors, from west to east             Top plate reaches
+====================  ========================================  ==================
+west of the block     xcbn (vbn), xccn1 (vcn)                   the block's west edge
+below the west tier   xccn2 (vcn), joined to xccn1 on           xccn1
+                      TopMetal1
+below the block       xccmi (vcmi), xccp (vcp), xcbp (vbp)      their spines, from
+                                                                below
+east of the block     xcpbd (vpb), xcpump (vpump)               spines east of the
+                                                                resistors
+below the east tier   xcpa (pa, bottom ckd), xcpb (pb,          spines east of the
+                      bottom ckbd)                              resistors
+====================  ========================================  ==================
+
+The vssa bottom plates are joined on Metal5 and tie to the block's vssa spines
+at its west edge and east of the resistors. The pump's flying capacitors sit
+at the east end, away from the quiet references, and their clocked bottom
+plates are apart from every other plate. The clock inputs ck and ckb run south
+on Metal4 under the capacitors of the lower tier, which screen them with
+their vssa plates.
+
+Ports, positions in µm from the cell's south-west corner:
+
+=================================  =========  =====  ==============================
+Port                               Layer      Edge   x
+=================================  =========  =====  ==============================
+vdda, vssa                         Metal4     north  102.60, 103.05
+vbn, vcn, vcnbuf                   Metal4     north  114.37, 118.93, 126.97
+vcp, vbp, vcmi, vpump              Metal4     north  145.68, 153.51, 159.40, 168.30
+ck, ckb                            Metal4     south  155.11, 157.13
+=================================  =========  =====  ==============================
+
+The cell is 295.4 x 122.1 µm (36078.7 µm²), of which the MIM takes 18696 µm².
+It has no DRC violation, and netgen matches its 54 devices and 11 ports (40
+transistors, 5 resistors with xrfb's two bars merged in series, and 9
+capacitors with xccn1 and xccn2 merged in parallel). The extraction finds
+887.8 fF of wiring capacitance. The largest shares are on vssa (454 fF), vdda (186 fF), vbn
+(136 fF) and vpg (122 fF). vbn carries its 1.8 pF capacitor, but vpg, the
+constant-gm loop's PMOS gate, has no capacitor of its own, so the start-up
+bench should be run on the extracted cell.
+
 Checks
 ------
 
@@ -360,7 +459,7 @@ for example::
     layout = "build/layout/mdac_units.gds"
     schematic = "cells/mdac_units.sp"
 
-The unit array, the booster and the CMFB are checked against their own
+The unit array, the booster, the CMFB and BIAS are checked against their own
 schematics. ``mdac_ref12`` and ``mdac_sw12`` are checked against a scratch
 wrapper that places ``mdac_ref`` or ``mdac_boot`` with the stage 1-2 sizes of
 ``cells/core12.sp`` (only wrs differs from the defaults)::

@@ -276,6 +276,13 @@ proc facing {edge slots direction} {
     expr {$edge + $direction * (0.44 + $pitch * $slots)}
 }
 
+# edge of a row that faces the row at edge, each with a gate channel of its
+# own, one slot apart
+proc apart {edge slots other_slots direction} {
+    global pitch
+    expr {$edge + $direction * (0.44 + $pitch * ($slots + $other_slots - 2) + 2 * $pitch)}
+}
+
 proc slot_y {name slot} {
     global channels pitch
     lassign $channels($name) y0 direction
@@ -353,13 +360,21 @@ proc row {name x0 edge orient gate_channel sd_slots gate_slots devices {gap 0.7}
         }
         set g0 [expr {$x + (0.5 - $nf / 2.0) * $step}]
         set g1 [expr {$x + ($nf - 0.5 - $nf / 2.0) * $step}]
+        set pad_half [expr {max(0.1, $l / 2.0 - 0.11)}]
         if {$nf > 1} {
             wire m1 $gate [expr {$g0 - 0.215}] [expr {$pad - 0.105}] [expr {$g1 + 0.215}] [expr {$pad + 0.105}]
-            wire m2 $gate [expr {$g0 - 0.1}] [expr {$pad - 0.145}] [expr {$g1 + 0.1}] [expr {$pad + 0.145}]
+            if {$l > 0.13} {
+                # Above minimum L the generator ends each stripe's Metal2
+                # 0.105 um short of the gate pads, so the bar that joins the
+                # pads covers only their outer part.
+                wire m2 $gate [expr {$g0 - $pad_half}] [expr {$pad - $s * 0.04}] [expr {$g1 + $pad_half}] [expr {$pad + $s * 0.2}]
+            } else {
+                wire m2 $gate [expr {$g0 - 0.1}] [expr {$pad - 0.145}] [expr {$g1 + 0.1}] [expr {$pad + 0.145}]
+            }
         } else {
-            lappend shapes [list m2 $gate [expr {$g0 - 0.1}] [expr {$pad - 0.145}] [expr {$g0 + 0.1}] [expr {$pad + 0.145}]]
+            lappend shapes [list m2 $gate [expr {$g0 - $pad_half}] [expr {$pad - 0.145}] [expr {$g0 + $pad_half}] [expr {$pad + 0.145}]]
         }
-        lappend terminals [list $gate $gate_channel $g0 $pad gate $s {}]
+        lappend terminals [list $gate $gate_channel $g0 $pad gate $s {} [expr {$l > 0.13 ? $pad_half : 0}]]
         lset group 3 [expr {$cursor + 2 * $half}]
         set cursor [expr {$cursor + 2 * $half + $gap}]
     }
@@ -499,7 +514,7 @@ proc route {} {
 
     # risers from stripes, gates and taps
     foreach terminal $terminals {
-        lassign $terminal net channel x y kind outward limit
+        lassign $terminal net channel x y kind outward limit long
         if {![info exists slots($channel,$net)]} { error "$net has no track in $channel" }
         set yt [slot_y $channel $slots($channel,$net)]
         set direction [expr {abs($yt - $y) < 1e-6 ? $outward : ($yt > $y ? 1 : -1)}]
@@ -512,7 +527,12 @@ proc route {} {
             if {$outward > 0} { set high [expr {$low + 0.75}] } else { set low [expr {$high - 0.75}] }
         }
         if {$kind eq "tap"} { via via1 $x $y }
-        if {$kind eq "gate" && abs($yt - $y) < 1e-6} {
+        if {$kind eq "gate" && abs($yt - $y) < 1e-6 && $long > 0} {
+            # The same above minimum L, on the pad's outer side only, clear
+            # of the stripes
+            set half [expr {max(0.25, $long)}]
+            wire m2 $net [expr {$x - $half}] [expr {$y + 0.04 * $outward}] [expr {$x + $half}] [expr {$y + 0.3 * $outward}]
+        } elseif {$kind eq "gate" && abs($yt - $y) < 1e-6} {
             # track over the pad: widen the pad for Metal2 area instead
             wire m2 $net [expr {$x - 0.25}] [expr {$y - 0.12 * $outward}] [expr {$x + 0.25}] [expr {$y + 0.18 * $outward}]
         } else {
@@ -1003,7 +1023,302 @@ proc draw_mdac_sw12 {} {
     gds write $out/mdac_sw12.gds
 }
 
-foreach cell {units boot cmfb mdac_ref12 mdac_sw12} {
+# Poly resistor bar from the north head at y down; each head joins its net's
+# track in a row channel, or a neighbour's head where the channel is {}
+proc resistor {name w l x y top bottom channel_top channel_bottom} {
+    global terminals
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 vias 0 doports 0]
+    set yc [expr {$y - $l / 2.0 - 0.28}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $yc]um
+    identify $name
+    set half [expr {$w / 2.0 - 0.02}]
+    foreach net [list $top $bottom] channel [list $channel_top $channel_bottom] side {1 -1} {
+        set yh [expr {$yc + $side * ($l / 2.0 + 0.28)}]
+        set yv [expr {$yh + $side * 0.35}]
+        wire m1 $net [expr {$x - max($half, 0.25)}] [expr {min($yh - $side * 0.08, $yv + $side * 0.15)}] [expr {$x + max($half, 0.25)}] [expr {max($yh - $side * 0.08, $yv + $side * 0.15)}]
+        if {$channel ne {}} {
+            via via1 $x $yv
+            lappend terminals [list $net $channel $x $yv stub [expr {-$side}] {}]
+        }
+    }
+}
+
+# MIM capacitor of side size centred at x y
+proc mim {name size x y} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    identify $name
+}
+
+# Top plate of the capacitor centred at xc out to TopVia1 at x y beside it on
+# a TopMetal1 strap, then on Metal5 to a spine at xs, or under a neighbour on
+# Metal4 (layer m4) from a Via4 1.0 um further on
+proc top_tap {net x y xc xs layer} {
+    set direction [expr {$xs > $x ? 1 : -1}]
+    wire m6 $net [expr {min($xc, $x - $direction * 0.65)}] [expr {$y - 1.0}] [expr {max($xc, $x - $direction * 0.65)}] [expr {$y + 1.0}]
+    wire m6 $net [expr {$x - 0.65}] [expr {$y - 1.0}] [expr {$x + 0.65}] [expr {$y + 1.0}]
+    via via5 $x $y
+    if {$layer eq "m5"} {
+        wire m5 $net [expr {min($x, $xs) - 0.36}] [expr {$y - 0.36}] [expr {max($x, $xs) + 0.36}] [expr {$y + 0.36}]
+        via via4 $xs $y
+        return
+    }
+    set xv [expr {$x + $direction * 1.0}]
+    wire m5 $net [expr {min($x, $xv) - 0.36}] [expr {$y - 0.36}] [expr {max($x, $xv) + 0.36}] [expr {$y + 0.36}]
+    via via4 $xv $y
+    wire m4 $net [expr {min($xv, $xs) - 0.15}] [expr {$y - 0.15}] [expr {max($xv, $xs) + 0.15}] [expr {$y + 0.15}]
+}
+
+proc draw_bias {} {
+    global out slots placed
+
+    new_cell bias
+
+    # PMOS mirrors on vpg, facing across one gate channel
+    set e1 0.0
+    row P1 0 $e1 s "" 6 4 {
+        xcns  sg13_lv_pmos 4 2 15    vdda  vcn   vpg vdda
+        xcnr  sg13_lv_pmos 5 2 4     vdda  ncn   vpg vdda
+        xcnp  sg13_lv_pmos 5 2 4     vdda  vcnr  vpg vdda
+        xfbp  sg13_lv_pmos 3 2 2     vdda  vfb   vpg vdda
+        xpap  sg13_lv_pmos 2 0.13 2  vpump pa    pb  vpump
+        xpbp  sg13_lv_pmos 2 0.13 2  vpump pb    pa  vpump
+    }
+    set e2 [facing $e1 4 -1]
+    row P2 0 $e2 n P1.g 6 0 {
+        xmirp1 sg13_lv_pmos 5 2 2  vdda vpg  vpg vdda
+        xsrcp1 sg13_lv_pmos 5 2 2  vdda vbn  vpg vdda
+        xsrcp2 sg13_lv_pmos 5 2 2  vdda vbn  vpg vdda
+        xmirp2 sg13_lv_pmos 5 2 2  vdda vpg  vpg vdda
+        xcmip  sg13_lv_pmos 5 2 4  vdda vcmi vpg vdda
+        xcpd   sg13_lv_pmos 4 4 4  vdda vcd  vpg vdda
+    }
+
+    # Every riser must end 0.21 um short of the other row's gate bars, even
+    # on its own net, so vpg takes a middle slot
+    array set slots {P1.g,vpg 2}
+
+    # buffer load, replicas and clock drivers, wells 1.6 um from P2's
+    set e3 [expr {$e2 - 5.7 - 1.6 - 5.7}]
+    row P3 0 $e3 s "" 8 6 {
+        xbfd1 sg13_lv_pmos 5 0.5 8     vdda bd     bd  vdda
+        xbfm1 sg13_lv_pmos 5 0.5 8     vdda vcnbuf bd  vdda
+        xbfm2 sg13_lv_pmos 5 0.5 8     vdda vcnbuf bd  vdda
+        xbfd2 sg13_lv_pmos 5 0.5 8     vdda bd     bd  vdda
+        xcnd  sg13_lv_pmos 1.5 0.5 10  vssa vcnr   ncn vdda
+        xcpp  sg13_lv_pmos 4 0.35 4    ncp  vcp    vcp vdda
+        xbpc  sg13_lv_pmos 5 0.35 4    nbp  vbp    vcp vdda
+        xbpl  sg13_lv_pmos 4 0.35 2    vdda nbp    vbp vdda
+        xckp  sg13_lv_pmos 4 0.13 2    vdda ckd    ck  vdda
+        xckbp sg13_lv_pmos 4 0.13 2    vdda ckbd   ckb vdda
+        xsup  sg13_lv_pmos 0.3 20 1    vdda su     vssa vdda
+    }
+
+    # vcn buffer input pair and tail, pump NMOS
+    set e4 [apart $e3 6 8 -1]
+    row N1 0 $e4 n "" 10 8 {
+        xbfi1 sg13_lv_nmos 5 0.5 8     bt   bd     vcnr vssa
+        xbfo1 sg13_lv_nmos 5 0.5 8     bt   vcnbuf vcn  vssa
+        xbfo2 sg13_lv_nmos 5 0.5 8     bt   vcnbuf vcn  vssa
+        xbfi2 sg13_lv_nmos 5 0.5 8     bt   bd     vcnr vssa
+        xbft  sg13_lv_nmos 5.5 1 16    vssa bt     vbn  vssa
+        xckn  sg13_lv_nmos 2 0.13 2    vssa ckd    ck   vssa
+        xckbn sg13_lv_nmos 2 0.13 2    vssa ckbd   ckb  vssa
+        xpan  sg13_lv_nmos 2 0.13 1    vpb  pa     pb   vssa
+        xpbn  sg13_lv_nmos 2 0.13 1    vpb  pb     pa   vssa
+        xpre  sg13_lv_nmos 1 0.13 1    vdda vpump  vdda vssa
+    }
+
+    # constant-gm core, tie strip 1.0 um from N1's
+    set e5 [expr {$e4 - 6.2 - 1.0 - 6.7}]
+    row N2 0 $e5 s "" 4 1 {
+        xdeg1 sg13_lv_nmos 6 4 8  ndeg vpg vbn vssa
+        xref  sg13_lv_nmos 6 1 1  vssa vbn vbn vssa
+        xdeg2 sg13_lv_nmos 6 4 8  ndeg vpg vbn vssa
+    }
+
+    # P cascode mirror, start-up, common-mode replicas and pump follower
+    set e6 [apart $e5 1 6 -1]
+    row N3 0 $e6 n "" 9 6 {
+        xcpg   sg13_lv_nmos 10 10 2   vssa vcd  vcd  vssa
+        xcpn   sg13_lv_nmos 10 10 2   vssa vcp  vcd  vssa
+        xsdn   sg13_lv_nmos 4 0.5 1   vssa su   vbn  vssa
+        xskick sg13_lv_nmos 1 0.5 1   vbn  vpg  su   vssa
+        xbpn   sg13_lv_nmos 3 1 1     vssa vbp  vbn  vssa
+        xpbk   sg13_lv_nmos 3 1 1     vssa vpb  vbn  vssa
+        xcmin  sg13_lv_nmos 5 0.5 1   ncmi vcmi vcmi vssa
+        xfbf   sg13_lv_nmos 6 0.5 2   nfb  vfb  vfb  vssa
+        xfbr   sg13_lv_nmos 1.3 0.5 1 nfc  nfb  nfb  vssa
+        xpbf   sg13_lv_nmos 5 0.5 4   vpb  vdda vfb  vssa
+    }
+
+    # resistor bars east of the rows, north heads on one line; xrfb in two
+    # bars in series
+    set north_head 3.0
+    set x 0
+    foreach device [array names placed] {
+        set x [expr {max($x, [lindex $placed($device) 4] + 2.0)}]
+    }
+    foreach {name w l top bottom channel_top channel_bottom} {
+        xrcn   0.5 43.05 ncn  vssa P1.sd N1.sd
+        xrcp   0.5 48    ncp  vdda P3.sd N3.sd
+        xrdeg  1   35    vssa ndeg P3.sd N2.sd
+        xrfb1  0.5 49.3  mid  nfc  {} N3.sd
+        xrfb2  0.5 49.3  mid  vssa {} N3.sd
+    } {
+        resistor $name $w $l $x $north_head $top $bottom $channel_top $channel_bottom
+        set xres($name) $x
+        set x [expr {$x + 2.0}]
+    }
+    wire m1 mid [expr {$xres(xrfb1) - 0.3}] [expr {$north_head + 0.1}] [expr {$xres(xrfb2) + 0.3}] [expr {$north_head + 0.6}]
+    resistor xrcmi 0.5 25.7 $x [expr {$north_head - 20.0}] vssa ncmi N1.sd N3.sd
+
+    # Outline of the rows and resistors. The capacitors stand in two tiers:
+    # the vcn and vbn pair west of the rows, the pump's east of them, and the
+    # quiet references' below them.
+    set west -2.5
+    set top [expr {$e1 + 5.7 + 0.6}]
+    set bottom [expr {$e6 - 10.7 - 0.6}]
+    set middle [expr {($top + $bottom) / 2.0}]
+    set north [expr {max($top, $middle + 29.1)}]
+    set mim_low [expr {$bottom - 6.4}]
+
+    # spine columns at the west edge and east of the resistors
+    set west_vcn -1.2
+    set west_vbn -1.65
+    foreach net {ckd ckbd pa pb vssa vpb vpump} {
+        set east_spine($net) $x
+        set x [expr {$x + 0.45}]
+    }
+
+    # west tier: vcn beside the rows, vbn beyond it, vcn's second half below
+    set via_x [expr {$west - 1.1}]
+    set ccn_x [expr {$via_x - 1.6 - 28.5}]
+    mim xccn1 57 $ccn_x $middle
+    mim xccn2 57 $ccn_x [expr {$mim_low - 28.5}]
+    wire m6 vcn [expr {$ccn_x - 5.0}] [expr {$middle - 28.0}] [expr {$ccn_x + 5.0}] [expr {$mim_low - 1.0}]
+    set y_vcn [expr {$middle + 10.0}]
+    set y_vbn $middle
+    set y_vss [expr {$middle - 10.0}]
+    top_tap vcn $via_x $y_vcn $ccn_x $west_vcn m5
+    set cbn_x [expr {$ccn_x - 28.5 - 4.5 - 17.5}]
+    mim xcbn 35 $cbn_x $middle
+    top_tap vbn [expr {$cbn_x + 17.5 + 1.6}] $y_vbn $cbn_x $west_vbn m4
+    wire m5 vssa [expr {$cbn_x + 18.1}] [expr {$y_vss - 1.0}] [expr {$ccn_x - 29.1}] [expr {$y_vss + 1.0}]
+    wire m5 vssa [expr {$ccn_x + 29.1}] [expr {$y_vss - 0.36}] 0.85 [expr {$y_vss + 0.36}]
+    via via4 0.75 $y_vss
+    wire m5 vssa [expr {$ccn_x - 10.0}] [expr {$middle - 29.1}] [expr {$ccn_x + 10.0}] [expr {$mim_low + 0.6}]
+
+    # references below the rows, each rising to its spine on Metal5
+    set run(vcmi) [expr {$bottom - 2.0}]
+    set run(vcp) [expr {$bottom - 3.0}]
+    set run(vbp) [expr {$bottom - 1.0}]
+    set spine_x(vcmi) [expr {[west_of xsup] - 0.1}]
+    set spine_x(vcp) [gate_x xcpp]
+    set spine_x(vbp) [gate_x xbpl]
+    set xm 0.5
+    foreach {name net size strap} {xccmi vcmi 40 37.5 xccp vcp 25 2.0 xcbp vbp 25 2.0} {
+        set xc [expr {$xm + $size / 2.0}]
+        mim $name $size $xc [expr {$mim_low - $size / 2.0}]
+        set xs [expr {$xm + $strap}]
+        wire m6 $net [expr {$xs - 1.0}] [expr {$mim_low - 1.0}] [expr {$xs + 1.0}] [expr {$run($net) + 0.65}]
+        via via5 $xs $run($net)
+        wire m5 $net [expr {min($xs, $spine_x($net)) - 0.36}] [expr {$run($net) - 0.36}] [expr {max($xs, $spine_x($net)) + 0.36}] [expr {$run($net) + 0.36}]
+        via via4 $spine_x($net) $run($net)
+        set xm [expr {$xm + $size + 3.0}]
+    }
+    set references_east [expr {$xm - 3.0}]
+    wire m5 vssa [expr {$ccn_x + 29.1}] [expr {$mim_low - 21.0}] [expr {$xm - 3.0 + 0.6}] [expr {$mim_low - 19.0}]
+
+    # pump: follower and output capacitors east of the rows, flying
+    # capacitors below them
+    set xm [expr {$east_spine(vpump) + 4.0}]
+    mim xcpbd 37 [expr {$xm + 18.5}] $middle
+    top_tap vpb [expr {$xm - 1.6}] $y_vbn [expr {$xm + 18.5}] $east_spine(vpb) m5
+    set xp [expr {$xm + 37.0 + 4.5}]
+    mim xcpump 52 [expr {$xp + 26.0}] $middle
+    top_tap vpump [expr {$xp - 1.6}] $y_vcn [expr {$xp + 26.0}] $east_spine(vpump) m4
+    wire m5 vssa [expr {$east_spine(vssa) - 0.1}] [expr {$y_vss - 0.36}] [expr {$xm - 0.5}] [expr {$y_vss + 0.36}]
+    via via4 $east_spine(vssa) $y_vss
+    wire m5 vssa [expr {$xm + 37.5}] [expr {$y_vss - 1.0}] [expr {$xp - 0.5}] [expr {$y_vss + 1.0}]
+    set xm [expr {max($xm, $references_east + 3.0)}]
+
+    set run(pa) [expr {$bottom - 3.0}]
+    set run(ckd) [expr {$bottom - 4.0}]
+    set run(pb) [expr {$bottom - 1.0}]
+    set run(ckbd) [expr {$bottom - 2.0}]
+    foreach {name top_net bottom_net xc} [list xcpa pa ckd [expr {$xm + 22.5}] xcpb pb ckbd [expr {$xm + 45.0 + 3.0 + 22.5}]] {
+        mim $name 45 $xc [expr {$mim_low - 22.5}]
+        set xs [expr {$xc - 20.0}]
+        wire m6 $top_net [expr {$xs - 1.0}] [expr {$mim_low - 1.0}] [expr {$xs + 1.0}] [expr {$run($top_net) + 0.65}]
+        via via5 $xs $run($top_net)
+        wire m5 $top_net [expr {$east_spine($top_net) - 0.36}] [expr {$run($top_net) - 0.36}] [expr {$xs + 0.36}] [expr {$run($top_net) + 0.36}]
+        via via4 $east_spine($top_net) $run($top_net)
+        set xb [expr {$xc - 16.0}]
+        wire m5 $bottom_net [expr {$xb - 0.36}] [expr {$mim_low + 0.3}] [expr {$xb + 0.36}] [expr {$run($bottom_net) + 0.36}]
+        wire m5 $bottom_net [expr {$east_spine($bottom_net) - 0.36}] [expr {$run($bottom_net) - 0.36}] [expr {$xb + 0.36}] [expr {$run($bottom_net) + 0.36}]
+        via via4 $east_spine($bottom_net) $run($bottom_net)
+    }
+    set south [expr {$mim_low - 57.0 - 0.6 - 0.5}]
+
+    # vpg: the mirror gates, the diode, the core's drain and the kick
+    spine vpg [between xsrcp2 xmirp2] {P1.g P2.sd N2.sd}
+    spine vpg [between xskick xbpn] {N2.sd N3.sd}
+
+    # vbn: the core's node, the tail gates and their decoupling
+    spine vbn [between xsrcp1 xsrcp2] {P2.sd N2.g} {} $north
+    spine vbn [stripe xref 1] {N1.g N2.sd N2.g}
+    spine vbn [gate_x xbpn] {N2.g N3.g N3.sd}
+    spine vbn $west_vbn P2.sd $y_vbn
+
+    # vcn buffer
+    spine vcn [between xbfm1 xbfm2] {P1.sd N1.g} {} $north
+    spine vcn $west_vcn P1.sd $y_vcn
+    spine vcnbuf [between xbfo2 xbfi2] {P3.sd N1.sd} {} $north
+    spine vcnr [west_of xcnd] {P1.sd P3.sd N1.g}
+    spine ncn [stripe xcnd 5] {P1.sd P3.g}
+    spine bd [between xbfd1 xbfm1] {P3.g P3.sd N1.sd}
+
+    # replicas
+    spine vfb [stripe xpbf 1] {P1.sd N3.g N3.sd}
+    spine vcmi $spine_x(vcmi) {P2.sd N3.g N3.sd} $run(vcmi) $north
+    spine vcd [between xcpn xsdn] {P2.sd N3.g N3.sd}
+    spine vcp $spine_x(vcp) {P3.g P3.sd N3.sd} $run(vcp) $north
+    spine vbp $spine_x(vbp) {P3.g P3.sd N3.sd} $run(vbp) $north
+    spine su [stripe xsdn 0] {P3.sd N3.sd N3.g}
+    spine nfb [stripe xfbr 1] {N3.g N3.sd}
+
+    # pump
+    spine ck [expr {[west_of xckp] - 0.35}] {P3.g N1.g} {} $south
+    spine ckb [expr {[west_of xckbp] - 0.35}] {P3.g N1.g} {} $south
+    spine ckd [stripe xckp 1] {P3.sd N1.sd}
+    spine ckbd [stripe xckbp 1] {P3.sd N1.sd}
+    spine pa [stripe xpap 1] {P1.sd P1.g N1.sd N1.g}
+    spine pb [stripe xpbp 1] {P1.sd P1.g N1.sd N1.g}
+    spine vpump [west_of xpap] {P1.sd N1.sd} {} $north
+    spine vpb [stripe xpbf 0] {N1.sd N3.sd}
+    spine ckd $east_spine(ckd) N1.sd $run(ckd)
+    spine ckbd $east_spine(ckbd) N1.sd $run(ckbd)
+    spine pa $east_spine(pa) N1.sd $run(pa)
+    spine pb $east_spine(pb) N1.sd $run(pb)
+    spine vpb $east_spine(vpb) N1.sd $y_vbn
+    spine vpump $east_spine(vpump) N1.sd $y_vcn
+    spine vssa $east_spine(vssa) N3.sd $y_vss
+
+    # supplies
+    spine vdda 0.3 {P1.sd P2.sd P3.sd} {} $north
+    spine vdda [stripe xpre 0] {P3.sd N1.g N1.sd N3.sd}
+    spine vssa 0.75 {P3.sd N1.sd N2.sd N3.sd} $y_vss $north
+    spine vssa [gate_x xsup] {P3.g P3.sd}
+
+    route
+    label_ports {vbn vcn vcnbuf vcp vbp vcmi vpump ck ckb vdda vssa}
+    gds write $out/bias.gds
+}
+
+foreach cell {units boot cmfb mdac_ref12 mdac_sw12 bias} {
     if {[catch draw_$cell message]} {
         puts stderr "core12.tcl: $message"
         exit 1
