@@ -53,7 +53,7 @@ calibration-range:
 # drawn cells of the stage 1-2 core, all from one Magic run. Magic exits 0 after
 # an error at the script's top level, so the outputs are removed first and must
 # exist afterwards.
-LAYOUT_CELLS := mdac_units boot cmfb mdac_ref12 mdac_sw12 bias
+LAYOUT_CELLS := mdac_units boot cmfb mdac_ref12 mdac_sw12 bias ota
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUT_GDS)

@@ -8,7 +8,7 @@ cells that the core will place, each as a cell of its own: the unit-capacitor
 array of one MDAC (``mdac_units``, placed twice), the MDAC switch cell
 (``mdac_sw12``, placed twice) with its reference cell (``mdac_ref12``), the
 bootstrapped gate driver (``boot``, placed six times), the common-mode
-feedback (``cmfb``) and the bias generator (``bias``). OTA-A is not drawn yet.
+feedback (``cmfb``), the bias generator (``bias``) and OTA-A (``ota``).
 ``make layout`` writes one GDS a cell into ``build/layout/``, and ``make
 doc/mdac_units.png`` redraws the picture below from ``mdac_units.gds`` with
 ``layout/snapshot.py``.
@@ -359,6 +359,92 @@ The cell is 27.3 x 23.8 µm (649.7 µm²). It has no DRC violation, netgen
 matches its 24 transistors, 6 MIMs and 11 ports, and the extraction finds
 88.1 fF of wiring capacitance.
 
+OTA-A
+-----
+
+``ota`` is ``cells/ota.sp`` at k = 1 with every parameter at its default. It
+is drawn symmetric about its vertical axis, which is the cell's x = 0. Each
+device that the schematic makes wider than a few µm is split into halves
+placed as mirror images, so that every net is symmetric about the axis on its
+own. The finger width, length and count of each device come from one table at
+the top of ``draw_ota``, and the rows take their halves from it, so a change
+of size in the schematic is made there once.
+
+====  ================================================  ============================
+Row   Devices, west to east                             Placement
+====  ================================================  ============================
+IA    dummy, xina1, xina2 | xina2, xina1, dummy         gates north, toward the
+                                                        summing-node channel
+IB    dummy, xinb1, xinb2 | xinb2, xinb1, dummy         gates north, channel between
+                                                        IA's tie strip and IB
+ST    xtail, xswb, xswa | xswa, xswb, xtail             gates north
+C     xinvan, xcla1, xclb1, xgan1, xgbn1, xbkb1,        gates north
+      xbka1, then cascodes b1 a2 a1 b2 | b2 a1 a2 b1,
+      then xbka2 to xinvbn as the mirror image
+PC    P cascode quarters n p n p | p n p n              gates south, tie strip 1.6 µm
+                                                        from C's
+PL    xinvap, xbta1, xbtb1, xbsb, xbsa, xldn, xldp |    gates north
+      the mirror image, ending in xbtb2, xbta2, xinvbp
+====  ================================================  ============================
+
+Each input quad therefore has both devices' centroids on the axis. Its halves
+have 5 fingers each, and a dummy of one finger of the same size stands at each
+end, 0.7 µm from the quad, because the generator cannot share diffusion
+between two devices. A Metal2 plate ties each dummy's gate to its stripes on
+vssa, so the dummies need no gate track. The N and P cascodes alternate
+between the two outputs, and each output's track runs the full width of its
+row, as do the tracks of da1, da2, db1, db2, yp and yn. Without that, the net
+of the outer halves carried about 20 fF more than its twin. The boosters,
+select inverters, clamps and booster sinks of side 1 stand at the west end of
+their rows and those of side 2 at the east end, except that the select
+inverters are pair a's west and pair b's east. xbka and xbkb keep the
+schematic's single wide finger.
+
+The extraction gives these wiring capacitances, in fF:
+
+=========================  ======  ======
+Net                        1, p    2, n
+=========================  ======  ======
+inpa, inna (x1n, x1p)      11.94    9.99
+inpb, innb (x2n, x2p)      20.41   17.92
+outp, outn                139.15  146.19
+da1, da2                   64.55   60.35
+db1, db2                   66.59   58.12
+yp, yn                    135.93  151.47
+=========================  ======  ======
+
+No input gate couples to either output inside the cell. inpa and inna couple
+to each other by 1.57 fF and inpb and innb by 5.59 fF. The stage 2 inputs
+reach their gates on Metal4 spines beside IA, each between two grounded
+spines. The outer halves of each quad lie next to the dummies, so inpa and inpb
+carry about 2 fF more to vssa than their twins. The remaining differences
+between the output nets come from the stripes that lie under each track.
+
+Ports, x from the axis in µm. Each port has a twin spine at -x unless its
+side is given:
+
+=====================================  =====  ============================
+Port                                   Edge   x
+=====================================  =====  ============================
+inna, inpa, innb, inpb                 north  2.26, 8.54, 14.40, 16.20
+vssa                                   north  13.50, 15.30, 17.10
+vcp                                    south  0 (one spine)
+vcmfb, outp, outn                      south  0.90, 6.00, 14.40
+vcn, vbn, vdda                         south  16.21, 20.46, 31.00
+gca1, gcb1, boostb1, boosta1 (west)    south  -25.87, -23.85, -22.34, -19.96
+boosta2, boostb2, gcb2, gca2 (east)    south  19.96, 22.34, 23.85, 25.87
+sela (west), selb (east)               south  -32.26, 32.26
+=====================================  =====  ============================
+
+All ports are Metal4. Each booster output and the cascode gate it drives are
+separate ports, as in the schematic, and their pairs nest (gca1 around gcb1,
+boostb1 and boosta1), so that the parent can join the inner pair just below
+the cell and the outer pair below that.
+
+The cell is 74.6 x 73.3 µm (5468.2 µm²). It has no DRC violation, netgen
+matches its 37 devices and 22 ports, and the extraction finds 960.0 fF of
+wiring capacitance.
+
 BIAS
 ----
 
@@ -459,8 +545,8 @@ for example::
     layout = "build/layout/mdac_units.gds"
     schematic = "cells/mdac_units.sp"
 
-The unit array, the booster, the CMFB and BIAS are checked against their own
-schematics. ``mdac_ref12`` and ``mdac_sw12`` are checked against a scratch
+The unit array, the booster, the CMFB, BIAS and OTA-A are checked against
+their own schematics. ``mdac_ref12`` and ``mdac_sw12`` are checked against a scratch
 wrapper that places ``mdac_ref`` or ``mdac_boot`` with the stage 1-2 sizes of
 ``cells/core12.sp`` (only wrs differs from the defaults)::
 

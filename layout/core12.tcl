@@ -361,6 +361,13 @@ proc row {name x0 edge orient gate_channel sd_slots gate_slots devices {gap 0.7}
         set g0 [expr {$x + (0.5 - $nf / 2.0) * $step}]
         set g1 [expr {$x + ($nf - 0.5 - $nf / 2.0) * $step}]
         set pad_half [expr {max(0.1, $l / 2.0 - 0.11)}]
+        if {$gate eq $even && $gate eq $odd} {
+            # dummy: one Metal2 plate over its pad and stripe ends, no track
+            wire m2 $gate [expr {$g0 - $step / 2.0 - 0.1}] [expr {min($edge - $s * 0.3, $pad + $s * 0.145)}] [expr {$g1 + $step / 2.0 + 0.1}] [expr {max($edge - $s * 0.3, $pad + $s * 0.145)}]
+            lset group 3 [expr {$cursor + 2 * $half}]
+            set cursor [expr {$cursor + 2 * $half + $gap}]
+            continue
+        }
         if {$nf > 1} {
             wire m1 $gate [expr {$g0 - 0.215}] [expr {$pad - 0.105}] [expr {$g1 + 0.215}] [expr {$pad + 0.105}]
             if {$l > 0.13} {
@@ -1318,7 +1325,221 @@ proc draw_bias {} {
     gds write $out/bias.gds
 }
 
-foreach cell {units boot cmfb mdac_ref12 mdac_sw12 bias} {
+# Device entries for row: a split device's west half as given, then its east
+# half as the mirror image, with the stripe nets swapped where a half has an
+# odd number of fingers
+proc halves {devices} {
+    set west {}
+    set east {}
+    foreach {name type w l nf even odd gate bulk} $devices {
+        set west [concat $west [list ${name}_w $type $w $l $nf $even $odd $gate $bulk]]
+        if {$nf % 2} {
+            set east [concat [list ${name}_e $type $w $l $nf $odd $even $gate $bulk] $east]
+        } else {
+            set east [concat [list ${name}_e $type $w $l $nf $even $odd $gate $bulk] $east]
+        }
+    }
+    list $west $east
+}
+
+# x0 for row that centres devices on x = 0
+proc centred {devices {gap 0.7}} {
+    set width 0
+    set count 0
+    foreach {name type w l nf even odd gate bulk} $devices {
+        set width [expr {$width + $nf * ($l + 0.38) + 0.3}]
+        incr count
+    }
+    expr {-($width + ($count - 1) * $gap) / 2.0 - 0.9}
+}
+
+proc draw_ota {} {
+    global out slots placed
+
+    new_cell ota
+
+    # Sizes of ota in cells/ota.sp at k = 1, as finger width, length and
+    # finger count. Split devices are drawn as two mirrored halves.
+    array set size {
+        tail  {10 1 12}
+        sw    {5 0.13 4}
+        in    {5 0.5 10}
+        cas   {10 0.5 8}
+        load  {10 0.35 16}
+        pcas  {10 0.35 40}
+        bsw   {4 0.13 6}
+        bt    {1.5 0.5 8}
+        bk    {4 1 1}
+        gn    {2 0.13 2}
+        cl    {2 0.13 1}
+        invn  {2 0.13 1}
+        invp  {2 0.13 2}
+    }
+    foreach key [array names size] {
+        lassign $size($key) w($key) l($key) nf($key)
+        set half($key) [expr {$nf($key) / 2}]
+    }
+    set n sg13_lv_nmos
+    set p sg13_lv_pmos
+
+    # input quads, a north of b, each pair's halves in the order 1 2 2 1
+    # between dummies
+    foreach pair {a b} {
+        lassign [halves [list \
+            xin${pair}1 $n $w(in) $l(in) $half(in) s$pair d${pair}1 inp$pair vssa \
+            xin${pair}2 $n $w(in) $l(in) $half(in) s$pair d${pair}2 inn$pair vssa]] west east
+        set dummy [list dummy_${pair} $n $w(in) $l(in) 1 vssa vssa vssa vssa]
+        set quad($pair) [concat [lreplace $dummy 0 0 dummy_${pair}_w] $west $east [lreplace $dummy 0 0 dummy_${pair}_e]]
+    }
+    set e_ia 0.0
+    row IA [centred $quad(a)] $e_ia n "" 5 4 $quad(a)
+    set e_ib [expr {$e_ia - $w(in) - 0.7 - 1.2 - 0.45 * 3 - 0.22}]
+    row IB [centred $quad(b)] $e_ib n "" 5 4 $quad(b)
+
+    # tail halves outside the source switches
+    lassign [halves [list \
+        xtail $n $w(tail) $l(tail) $half(tail) vssa tail vbn vssa \
+        xswb $n $w(sw) $l(sw) $half(sw) tail sb selb vssa \
+        xswa $n $w(sw) $l(sw) $half(sw) tail sa sela vssa]] west east
+    set devices [concat $west $east]
+    set e_st [expr {$e_ib - $w(in) - 0.7 - 1.2 - 0.45 * 3 - 0.22}]
+    row ST [centred $devices] $e_st n "" 5 4 $devices
+
+    # N cascodes with outn and outp alternating; select and booster sinks of
+    # side 1 west, side 2 east, each booster sink outside its cascode gate's
+    # pull-down so that the parent can join the two port pairs nested
+    lassign [halves [list \
+        xcasb1 $n $w(cas) $l(cas) $half(cas) db1 outn gcb1 vssa \
+        xcasa2 $n $w(cas) $l(cas) $half(cas) da2 outp gca2 vssa \
+        xcasa1 $n $w(cas) $l(cas) $half(cas) da1 outn gca1 vssa \
+        xcasb2 $n $w(cas) $l(cas) $half(cas) db2 outp gcb2 vssa]] west east
+    set devices [concat [list \
+        xinvan $n $w(invn) $l(invn) $nf(invn) selan vssa  sela  vssa \
+        xcla1  $n $w(cl) $l(cl) $nf(cl)       da1   vssa  selan vssa \
+        xclb1  $n $w(cl) $l(cl) $nf(cl)       db1   vssa  selbn vssa \
+        xgan1  $n $w(gn) $l(gn) $nf(gn)       vssa  gca1  selan vssa \
+        xgbn1  $n $w(gn) $l(gn) $nf(gn)       vssa  gcb1  selbn vssa \
+        xbkb1  $n $w(bk) $l(bk) $nf(bk)       boostb1 vssa vbn  vssa \
+        xbka1  $n $w(bk) $l(bk) $nf(bk)       boosta1 vssa vbn  vssa \
+    ] $west $east [list \
+        xbka2  $n $w(bk) $l(bk) $nf(bk)       vssa boosta2 vbn  vssa \
+        xbkb2  $n $w(bk) $l(bk) $nf(bk)       vssa boostb2 vbn  vssa \
+        xgbn2  $n $w(gn) $l(gn) $nf(gn)       vssa  gcb2  selbn vssa \
+        xgan2  $n $w(gn) $l(gn) $nf(gn)       vssa  gca2  selan vssa \
+        xclb2  $n $w(cl) $l(cl) $nf(cl)       vssa  db2   selbn vssa \
+        xcla2  $n $w(cl) $l(cl) $nf(cl)       vssa  da2   selan vssa \
+        xinvbn $n $w(invn) $l(invn) $nf(invn) vssa  selbn selb  vssa \
+    ]]
+    set e_c [expr {$e_st - $w(tail) - 0.7 - 1.2 - 0.45 * 7 - 0.22}]
+    row C [centred $devices] $e_c n "" 14 8 $devices
+
+    # P cascodes in quarters, n and p alternating as in the N cascodes, tie
+    # strip 1.6 um from C's
+    set quarter [expr {$nf(pcas) / 4}]
+    lassign [halves [list \
+        xpcn1 $p $w(pcas) $l(pcas) $quarter yn outn vcp vdda \
+        xpcp1 $p $w(pcas) $l(pcas) $quarter yp outp vcp vdda \
+        xpcn2 $p $w(pcas) $l(pcas) $quarter yn outn vcp vdda \
+        xpcp2 $p $w(pcas) $l(pcas) $quarter yp outp vcp vdda]] west east
+    set devices [concat $west $east]
+    set e_pc [expr {$e_c - 2 * $w(cas) - 2 * 0.7 - 1.6}]
+    row PC [centred $devices] $e_pc s "" 8 3 $devices
+
+    # P loads on the axis, boosters and select PMOS of side 1 west, side 2 east
+    lassign [halves [list \
+        xbsb $p $w(bsw) $l(bsw) [expr {$nf(bsw) / 2}] vcn bb selbn vdda \
+        xbsa $p $w(bsw) $l(bsw) [expr {$nf(bsw) / 2}] vcn ba selan vdda \
+        xldn $p $w(load) $l(load) $half(load) vdda yn vcmfb vdda \
+        xldp $p $w(load) $l(load) $half(load) vdda yp vcmfb vdda]] west east
+    set devices [concat [list \
+        xinvap $p $w(invp) $l(invp) $nf(invp) vdda selan   sela vdda \
+        xbta1  $p $w(bt) $l(bt) $nf(bt)       ba   boosta1 da1  vdda \
+        xbtb1  $p $w(bt) $l(bt) $nf(bt)       bb   boostb1 db1  vdda \
+    ] $west $east [list \
+        xbtb2  $p $w(bt) $l(bt) $nf(bt)       bb   boostb2 db2  vdda \
+        xbta2  $p $w(bt) $l(bt) $nf(bt)       ba   boosta2 da2  vdda \
+        xinvbp $p $w(invp) $l(invp) $nf(invp) vdda selbn   selb vdda \
+    ]]
+    set e_pl [apart $e_pc 3 6 -1]
+    row PL [centred $devices] $e_pl n "" 10 6 $devices
+
+    set north [expr {$e_ia + 0.22 + 0.45 * 4 + 0.3}]
+    set south [expr {$e_pl - $w(load) - 0.7 - 0.6}]
+
+    # Spines in mirrored pairs, so that every net is symmetric about the axis
+    # on its own. Inputs north, the rest south.
+    foreach {net x only stops edge} [list \
+        inna  [stripe xina2_e 2] IA.g {} $north \
+        inpa  [stripe xina1_e 3] IA.g {} $north \
+        innb  14.4 IB.g {} $north \
+        inpb  16.2 IB.g {} $north \
+        vssa  15.3 {IA.sd IB.sd} {} $north \
+        vssa  17.1 {IA.sd IB.sd} {} $north \
+        sa    [stripe xswa_e 1] {IA.sd ST.sd} {} {} \
+        sb    [stripe xswb_e 1] {IB.sd ST.sd} {} {} \
+        da2   4.05 {IA.sd C.sd} {} {} \
+        db2   4.95 {IB.sd C.sd} {} {} \
+        da1   9.9 {IA.sd C.sd} {} {} \
+        db1   10.8 {IB.sd C.sd} {} {} \
+        vssa  13.5 {IA.sd IB.sd ST.sd C.sd} {} $north \
+        vbn   [between xbka2 xbkb2] {ST.g C.g} {} $south \
+        outp  6.0 {C.sd PC.sd} {} $south \
+        outn  14.4 {C.sd PC.sd} {} $south \
+        yp    3.0 {PC.sd PL.sd} {} {} \
+        yn    12.0 {PC.sd PL.sd} {} {} \
+        vcmfb 0.9 PL.g {} $south \
+        vcn   [between xbsa_e xbsb_e] PL.sd {} $south \
+        vdda  31.0 {PC.sd PL.sd} {} $south \
+    ] {
+        spine $net $x $only $stops $edge
+        spine $net [expr {-$x}] $only $stops $edge
+    }
+    spine vcp 0 PC.g {} $south
+    spine vssa -13.5 C.sd {} $south
+
+    # The two nets of each differential pair get tracks of one length, across
+    # the whole row, because their devices' halves sit at different distances
+    # from the axis.
+    foreach {channel outer nets} {
+        C.sd xcasb1_e {outp outn da1 da2 db1 db2}
+        PC.sd xpcn1_e {outp outn yp yn}
+        PL.sd xldn_e {yp yn}
+    } {
+        set reach_x [lindex $placed($outer) 4]
+        foreach net $nets {
+            reach $net $channel [expr {-$reach_x}]
+            reach $net $channel $reach_x
+        }
+    }
+
+    # each side's select, booster and cascode gate nets at its own end
+    foreach {net x only edge} [list \
+        sela    [expr {[west_of xinvan] - 1.2}] {ST.g C.g PL.g} $south \
+        selan   [between xinvan xcla1] {C.sd C.g PL.sd PL.g} {} \
+        da1     [between xcla1 xclb1] {C.sd PL.g} {} \
+        db1     [between xclb1 xgan1] {C.sd PL.g} {} \
+        gca1    [stripe xgan1 1] {C.g C.sd} $south \
+        gcb1    [stripe xgbn1 1] {C.g C.sd} $south \
+        boosta1 [stripe xbka1 0] {C.sd PL.sd} $south \
+        boostb1 [stripe xbkb1 0] {C.sd PL.sd} $south \
+        selb    [expr {[lindex $placed(xinvbn) 4] + 1.2}] {ST.g C.g PL.g} $south \
+        selbn   [between xclb2 xinvbn] {C.sd C.g PL.sd PL.g} {} \
+        da2     [between xclb2 xcla2] {C.sd PL.g} {} \
+        db2     [between xgan2 xclb2] {C.sd PL.g} {} \
+        gca2    [stripe xgan2 1] {C.g C.sd} $south \
+        gcb2    [stripe xgbn2 1] {C.g C.sd} $south \
+        boosta2 [stripe xbka2 1] {C.sd PL.sd} $south \
+        boostb2 [stripe xbkb2 1] {C.sd PL.sd} $south \
+    ] {
+        spine $net $x $only {} $edge
+    }
+
+    route
+    label_ports {inpa inna inpb innb outp outn vcmfb sela selb vbn vcn vcp boosta1 gca1 boosta2 gca2 boostb1 gcb1 boostb2 gcb2 vdda vssa}
+    gds write $out/ota.gds
+}
+
+foreach cell {units boot cmfb mdac_ref12 mdac_sw12 bias ota} {
     if {[catch draw_$cell message]} {
         puts stderr "core12.tcl: $message"
         exit 1
