@@ -50,20 +50,20 @@ strobe-sweep:
 calibration-range:
 	$(TIMED) $(SIGNOFF) sim sweeps/calibration.toml calibration_range --corner ss_cold,ff_cold --samples 30 -j $(JOBS) --out $(BUILD)/calibration_range
 
-# drawn cells of the stage 1-2 core, all from one Magic run. Magic exits 0 after
+# stage 1-2 core and its cells, all from one Magic run. Magic exits 0 after
 # an error at the script's top level, so the outputs are removed first and must
 # exist afterwards.
-LAYOUT_CELLS := mdac_units boot cmfb mdac_ref12 mdac_sw12 bias ota
+LAYOUT_CELLS := mdac_units boot cmfb mdac_ref12 mdac_sw12 bias ota core12
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/core12.tcl layout/extblock.py
+$(LAYOUT_GDS) &: layout/core12.tcl layout/resistor_layers.py
 	mkdir -p $(BUILD)/layout
 	rm -f $(LAYOUT_GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/core12.log 2>&1 || { tail -n 20 $(BUILD)/layout/core12.log; exit 1; }
 	for gds in $(LAYOUT_GDS); do test -s $$gds || { tail -n 20 $(BUILD)/layout/core12.log; exit 1; }; done
-	$(KLAYOUT) -zz -r layout/extblock.py -rd gds=$(BUILD)/layout/bias.gds
+	for gds in bias core12; do $(KLAYOUT) -zz -r layout/resistor_layers.py -rd gds=$(BUILD)/layout/$$gds.gds || exit 1; done
 
 # picture of the unit array for doc/layout.rst
 doc/mdac_units.png: $(BUILD)/layout/mdac_units.gds layout/snapshot.py

@@ -1,67 +1,74 @@
 Layout
 ======
 
-The stage 1-2 core will be drawn as one leaf cell, core12, by
+The stage 1-2 core is drawn as one leaf cell, core12, by
 ``layout/core12.tcl``. The script places the kit's Magic device generators and
-draws the straps and wires between them by coordinates. So far it draws the
-cells that the core will place, each as a cell of its own: the unit-capacitor
+draws the straps and wires between them by coordinates. It first draws the
+cells that the core places, each as a cell of its own: the unit-capacitor
 array of one MDAC (``mdac_units``, placed twice), the MDAC switch cell
 (``mdac_sw12``, placed twice) with its reference cell (``mdac_ref12``), the
 bootstrapped gate driver (``boot``, placed six times), the common-mode
-feedback (``cmfb``), the bias generator (``bias``) and OTA-A (``ota``).
-``make layout`` writes one GDS a cell into ``build/layout/``, and ``make
+feedback (``cmfb``), the bias generator (``bias``) and OTA-A (``ota``). Then
+it places them in ``core12`` and draws the wiring between them. ``make
+layout`` writes one GDS a cell into ``build/layout/``, and ``make
 doc/mdac_units.png`` redraws the picture below from ``mdac_units.gds`` with
 ``layout/snapshot.py``.
 
 Floorplan
 ---------
 
-The cells are shaped for the following floorplan of the core. Stage 1 takes
-the west half and stage 2 the east half, as mirror images about the core's
-vertical axis::
+The core is drawn to the following floorplan. Stage 1 takes the west half
+and stage 2 the east half, as mirror images about OTA-A's axis::
 
-          summing-node channel, TopMetal2 in a grounded shield
+          summing-node channel, TopMetal2 over a Metal5 plane on vssa
    +---------+ +--------+ +------------------+ +--------+ +---------+
    |         | | sw 1   | |      OTA-A       | | sw 2   | |         |
    | units 1 | +--------+ |  pairs a and b   | +--------+ | units 2 |
-   |         | | bip    | +------------------+ | ba2n   | |         |
-   |         | | bin    | |       cmfb       | | ba1p   | |         |
-   |         | | ba2p   | | bias, decoupling | | ba1n   | |         |
+   |         | | bip    | |                  | | ba2n   | |         |
+   |         | | bin    | +------------------+ | ba1p   | |         |
+   |         | | ba2p   | |       cmfb       | | ba1n   | |         |
    +---------+ +--------+ +------------------+ +--------+ +---------+
-          controls, references and supplies from the pipeline
+                       channel H0 across the core
+   +---------------------------------------------------------------+
+   | vbn, vcn capacitors |  BIAS rows, resistors  |  pump capacitors |
+   |                     |  reference capacitors  |                  |
+   +---------------------------------------------------------------+
 
-The unit arrays stand at the west and east ends with north up, so their
-summing-node trunks leave their north edges and their bottom-plate buses run
-along their south dummy rows. OTA-A stands on the axis, symmetric about it,
-with its input quads at its north end. The CMFB sits on the axis south of it,
-with its sense capacitors toward the OTA outputs, and BIAS lies south of the
-CMFB with its decoupling capacitors beside it.
+Positions below are in µm from OTA-A's axis (x) and from the north edge of
+OTA-A, the switch cells and the arrays, which all lie on one line (y). The
+arrays span x = ±71.8 to ±119.6 and the switch columns ±48.7 to ±67.8, and
+OTA-A stands on the axis, 74.6 µm wide. The arrays stand with north up, so
+their summing-node trunks leave their north edges and their bottom-plate
+buses run along their south dummy rows. OTA-A has its input quads at its
+north end. The CMFB sits on the axis 6 µm below it, with its sense capacitors
+toward the OTA outputs.
 
-Between each array and OTA-A is a column with the MDAC switch cell at its
-north end and three boosters stacked below it: bip, bin and ba2p for stage 1,
-and ba2n, ba1p and ba1n for stage 2. ba2p and ba2n each drive a switch in both
-columns, so each has one route across the core south of OTA-A, one in each
-direction. Stage 2 uses the same switch cell as stage 1, because its switches
-have the same sizes and differ only in their nets (stage 2's inp and outp are
-both oap). Its copy is mirrored about its vertical axis, so that its bottom
-plates face its own array.
+Each column holds the MDAC switch cell at its north end and three boosters
+below it, 0.5 µm apart: bip, bin and ba2p for stage 1, and ba2n, ba1p and
+ba1n for stage 2. ba2p and ba2n each drive a switch in both columns. Stage 2
+uses the same switch cell as stage 1, because its switches have the same
+sizes and differ only in their nets (stage 2's inp and outp are both oap).
+Its copy and the stage 2 boosters are mirrored about their vertical axes, so
+that the bottom plates face their own array and every other side port faces
+OTA-A.
 
-The summing nodes run from the array trunks along the north edge of the core,
-over the switch cells, and drop into OTA-A's input quads. The reset drains of
-the switch cells (xp and xn) lie under that channel and take via stacks up to
-it. The OTA outputs, the booster gates and stage 2's bottom plates all stay
-south of the channel, so they do not cross stage 1's summing nodes at all.
-The shield itself is the core's and is not part of any cell here.
+BIAS, 295.4 µm wide, lies below everything else and sets the core's width.
+Its rows and resistors lie under the CMFB, with their centre 6.5 µm east of
+the axis, so that none of its north ports lines up with a line that comes
+down into H0 from above. The core is 295.4 x 261.2 µm.
 
-Each switch cell's bottom plates leave the edge that faces its array (west in
-stage 1) and run south in a channel between the array and the column to the
-array's bus row. The column's other side, toward OTA-A, holds a vertical routing
-channel. It carries the boosters' ports, the OTA outputs to the switch cell,
-and the switch cell's south ports (gates, controls, references and supplies).
-The controls arrive from the pipeline at the core's south edge. The switch
-cell and three boosters take 88.8 µm of height against the array's 90.6 µm,
-and the channel that takes the switch cell's 13 south ports out from under it
-needs about 6 µm more, so each column will end about 4 µm below its array.
+Channels:
+
+=====================  ==========================================================
+Channel                Place and use
+=====================  ==========================================================
+summing nodes          20 µm above the north edge, from array to array
+bottom plates          4 µm between each array and its switch column
+routing, RC1 and RC2   11 µm between each column and OTA-A, one Metal4 line a net
+S1 and S2              7 µm under each switch cell, its 13 south ports (13 slots)
+G1                     6 µm under OTA-A, outputs, vcmfb, vcp and booster joins
+H0                     34 slots across the core, above BIAS
+=====================  ==========================================================
 
 MDAC unit array
 ---------------
@@ -226,9 +233,13 @@ The generator needs the following help on this kit:
   on the bar's own net, so a net that both rows of a shared gate channel use
   takes a middle slot (vpg in BIAS).
 * Magic writes its rppd resistors without EXTBlock (111/0), and signoff's
-  LVS then sees no resistor at all. ``layout/extblock.py`` adds the block,
-  0.18 µm around the poly (rule Rppd.d), to every rppd cell after Magic has
-  written the GDS.
+  LVS then sees no resistor at all. Magic also writes an rppd cell's pSD
+  (14/0) only the first time a session writes that cell: BIAS, written first,
+  had pSD on all five resistors, and the same cell written again in the same
+  session had none, so the core lost its resistors in LVS.
+  ``layout/resistor_layers.py`` adds whichever of the two layers is missing,
+  0.18 µm around the poly (rules Rppd.b and Rppd.d), to every rppd cell after
+  Magic has written the GDS.
 
 MDAC switch cell
 ----------------
@@ -400,18 +411,18 @@ their rows and those of side 2 at the east end, except that the select
 inverters are pair a's west and pair b's east. xbka and xbkb keep the
 schematic's single wide finger.
 
-The extraction gives these wiring capacitances, in fF:
+The extraction gives these wiring capacitances:
 
-=========================  ======  ======
-Net                        1, p    2, n
-=========================  ======  ======
-inpa, inna (x1n, x1p)      11.94    9.99
-inpb, innb (x2n, x2p)      20.41   17.92
-outp, outn                139.15  146.19
-da1, da2                   64.55   60.35
-db1, db2                   66.59   58.12
-yp, yn                    135.93  151.47
-=========================  ======  ======
+=========================  ================
+Nets                       Wiring (fF)
+=========================  ================
+inpa, inna (x1n, x1p)      11.94, 9.99
+inpb, innb (x2n, x2p)      20.41, 17.92
+outp, outn                 139.15, 146.19
+da1, da2                   64.55, 60.35
+db1, db2                   66.59, 58.12
+yp, yn                     135.93, 151.47
+=========================  ================
 
 No input gate couples to either output inside the cell. inpa and inna couple
 to each other by 1.57 fF and inpb and innb by 5.59 fF. The stage 2 inputs
@@ -506,9 +517,7 @@ below the east tier   xcpa (pa, bottom ckd), xcpb (pb,          spines east of t
 The vssa bottom plates are joined on Metal5 and tie to the block's vssa spines
 at its west edge and east of the resistors. The pump's flying capacitors sit
 at the east end, away from the quiet references, and their clocked bottom
-plates are apart from every other plate. The clock inputs ck and ckb run south
-on Metal4 under the capacitors of the lower tier, which screen them with
-their vssa plates.
+plates are apart from every other plate.
 
 Ports, positions in µm from the cell's south-west corner:
 
@@ -518,17 +527,148 @@ Port                               Layer      Edge   x
 vdda, vssa                         Metal4     north  102.60, 103.05
 vbn, vcn, vcnbuf                   Metal4     north  114.37, 118.93, 126.97
 vcp, vbp, vcmi, vpump              Metal4     north  145.68, 153.51, 159.40, 168.30
-ck, ckb                            Metal4     south  155.11, 157.13
+ck, ckb                            Metal4     north  155.11, 157.13
 =================================  =========  =====  ==============================
 
-The cell is 295.4 x 122.1 µm (36078.7 µm²), of which the MIM takes 18696 µm².
+The cell is 295.4 x 121.6 µm (35931.0 µm²), of which the MIM takes 18696 µm².
 It has no DRC violation, and netgen matches its 54 devices and 11 ports (40
 transistors, 5 resistors with xrfb's two bars merged in series, and 9
 capacitors with xccn1 and xccn2 merged in parallel). The extraction finds
-887.8 fF of wiring capacitance. The largest shares are on vssa (454 fF), vdda (186 fF), vbn
-(136 fF) and vpg (122 fF). vbn carries its 1.8 pF capacitor, but vpg, the
+875.9 fF of wiring capacitance. The largest shares are on vssa (445 fF),
+vdda (186 fF), vbn (136 fF) and vpg (122 fF). vbn carries its 1.8 pF capacitor, but vpg, the
 constant-gm loop's PMOS gate, has no capacitor of its own, so the start-up
 bench should be run on the extracted cell.
+
+Core
+----
+
+``core12`` places the cells by the floorplan above and draws every net between
+them. Apart from the summing nodes, the wiring is the row cells' kind: Metal3
+tracks of 0.2 µm at a 0.45 µm pitch in the channels, Metal4 lines between
+channels, and Metal3 stubs from the side ports of the switch cells and
+boosters to the lines of the routing channels. Cell ports on a north or south
+edge run straight into their channel on Metal4.
+
+Summing nodes
+~~~~~~~~~~~~~
+
+Each array's xp trunk nearer OTA-A and its xn trunk continue on TopMetal2 to a
+line each, xp's 5 µm and xn's 13 µm above the north edge, so that neither
+trunk crosses the other node's line. The other xp trunk ends at the array.
+A Metal5 plane on vssa lies under the whole channel and joins the arrays'
+north dummy rows, and TopMetal2 guards on vssa run between the two lines and
+above them, each tied down to the plane at three points. Every drop to a
+Metal4 port (a switch cell's xp or xn, an OTA-A input) goes down on TopMetal1
+through a hole in the plane, with a Metal4 jog where two ports lie closer than
+the TopMetal1 spacing allows. Stage 1 uses OTA-A's west input spines and
+stage 2 its east ones, so the two stages' lines do not overlap. No output,
+booster gate or bottom plate crosses the channel. The plane also ties OTA-A's
+north vssa spines and the routing channels' vssa lines together.
+
+Other nets
+~~~~~~~~~~
+
+The bottom plates leave the switch cell on Metal3 stubs to six Metal4 lines in
+the bottom-plate channel, which run south and meet the ends of the array's
+buses on Metal3 stubs. The routing channels hold one Metal4 line for each of
+the following nets:
+
+======  ==========================================================================
+Stage   Nets
+======  ==========================================================================
+1       gip gin vinp vinn p1 p1b p2 p2b l1 h1 p1e vrefp vrefn vcmi vpump ga2p
+        ga2n vdda vssa oan oap
+2       ga1p ga1n p1 p1b p2 p2b l2 h2 p2e vrefp vrefn vcmi vpump ga2p ga2n vdda
+        vssa oan oap
+======  ==========================================================================
+
+The switch cell's south ports turn into them through S1 or S2. The OTA
+outputs reach both columns and the CMFB along G1, where each booster output
+also meets its cascode gate (the inner pairs gcb1 and gcb2 on the upper
+slots). vcp leaves OTA-A on the axis and turns west along G1, and vcn, vbn,
+vdda, sela and selb come straight down beside the CMFB. Every other net that
+passes between the columns, the CMFB and BIAS, including ga2p and ga2n on
+their way across the core, runs in H0.
+
+Ports
+~~~~~
+
+The 29 ports are labelled on Metal3 at the west end of their tracks in H0,
+and oap and oan on theirs in G1, inside the core. They are not yet at the
+core's edge. The H0 labels lie 103.7 to 110.0 µm below the north edge and the
+G1 labels 74.4 and 75.3 µm below it, at these distances from the axis in µm:
+
+==============================================  ====  =========================
+Ports                                           Rows  x
+==============================================  ====  =========================
+oap, oan                                        G1    -39.3, -39.7
+vinp, vinn, p1, p1b, p2, p2b                    H0    -47.5 to -45.1
+vrefp, vrefn, l1, h1, p1e, vcmi, vpump          H0    -44.8 to -42.0
+vdda, vssa                                      H0    -40.6, -40.2
+vbn, vcn, vcp, sela                             H0    -32.5 to -15.4
+vcm, vbp                                        H0    -3.9, -3.2
+selb                                            H0    32.0
+h2, l2, p2e, ga1p, ga1n                         H0    43.5 to 48.0
+==============================================  ====  =========================
+
+Results
+~~~~~~~
+
+The core is 295.4 x 261.2 µm (77145.2 µm²). It has no DRC violation. netgen
+matches its 385 devices and 29 ports against ``cells/core12.sp`` without the
+estimated wire loads (see Checks). The extraction finds 3918.2 fF of wiring
+capacitance.
+
+The extraction puts no capacitance at all between either stage 1 summing
+node and oap, oan, ga1p, ga1n or any of stage 2's bottom plates, so the
+difference of x1p's coupling to the two outputs is below what Magic reports
+and inside the 0.015 fF that the memory row allows. x1p couples to x1n by
+9.60 fF (7.17 fF of it inside the array), x1p to x2p by 0.11 fF and x1n to x2n
+by 0.06 fF.
+
+Each net's wiring capacitance, all that the extraction puts on it inside and
+between the cells, against the estimate that ``cells/core12.sp`` still
+carries, in fF:
+
+================  ================  ==========
+Net               Extracted         Estimate
+================  ================  ==========
+x1p, x1n          62.3, 69.1        20
+x2p, x2n          69.6, 76.3        20
+oap, oan          210.1, 239.8      20
+vinp, vinn        37.4, 43.0        10
+vrefp, vrefn      131.6, 113.6      20
+gip, gin          20.9, 26.9        4
+ga1p, ga1n        28.5, 29.2        4
+ga2p, ga2n        116.3, 116.7      4
+b1pa, b1pb, b1pf  65.7, 72.9, 73.4  10, 10, 20
+b1na, b1nb, b1nf  67.8, 75.8, 74.9  10, 10, 20
+b2pa to b2nf      as stage 1        as stage 1
+p1, p1b           104.6, 130.6      35
+p2, p2b           116.2, 115.2      20
+p1e, p2e          39.9, 39.6        5
+sela, selb        17.1, 16.1        5
+================  ================  ==========
+
+The drawn loads are several times the estimates. ga2p and ga2n, which cross
+the core through H0 from one column to the other, carry about 116 fF each
+against a boot capacitor of about 385 fF, and the OTA outputs carry 210 and
+240 fF. oan carries 30 fF more than oap. x1n carries 6.8 fF more than x1p,
+most of it to vssa (40.4 against 33.5 fF), and its trunk and line are the
+longer ones. The settling, memory and converter
+rows have not been run on the extracted core, and they must be before its
+figures are claimed.
+
+Open
+~~~~
+
+* The ports lie inside the core, not at its edge.
+* Supplies run on the same 0.2 µm tracks as signals. The extraction is
+  capacitance only, so their resistance is in no figure yet.
+* ga2p and ga2n are long. A route along G1, south of OTA-A, would be shorter
+  than the one through H0.
+* ``signoff/mosaic_pipe.toml`` still simulates the schematic of core12, and
+  the project has no configuration of kind analog for the core yet.
 
 Checks
 ------
@@ -559,7 +699,10 @@ wrapper that places ``mdac_ref`` or ``mdac_boot`` with the stage 1-2 sizes of
     .ends mdac_sw12
 
 The wrapper for ``mdac_ref12`` leaves bpf and bnf out of its ports, because no
-device in ``mdac_ref`` touches them. The commands were ``signoff run CONFIG
+device in ``mdac_ref`` touches them. ``core12`` is checked against a scratch
+copy of ``cells/core12.sp`` with ``.include`` lines for the cells it places
+and without its estimated wire loads, because the lvs check refuses a
+schematic that holds ideal elements. The commands were ``signoff run CONFIG
 --only drc,lvs,pex -j 1`` and ``signoff extract CONFIG CELL``. No other check
 of these configurations was run. DRC here means the kit's KLayout deck, main
 and maximal rule sets, without antenna and density rules, which signoff does

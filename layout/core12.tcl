@@ -1,4 +1,4 @@
-# Stage 1-2 core from the kit's Magic device generators; so far the cells it will place (make layout)
+# Stage 1-2 core from the kit's Magic device generators: the cells it places, then the core (make layout)
 
 set out build/layout
 
@@ -68,6 +68,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc pin {name layer x y index} {
+    global pins current
+    lappend pins($current,$name) [list $layer $x $y]
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     select area label
@@ -76,11 +78,12 @@ proc pin {name layer x y index} {
 }
 
 proc draw_units {} {
-    global out px py columns rows sequence side tracks tap_offset buses mim plate pad small_pad
+    global out px py columns rows sequence side tracks tap_offset buses mim plate pad small_pad current
 
     set unit [magic::gencell_makecell sg13g2::cap_cmim w 4.03 l 4.03 doports 0]
     set column_dummy [magic::gencell_makecell sg13g2::cap_cmim w 4.03 l 4.03 doports 0 ccov 46]
     load mdac_units -force
+    set current mdac_units
     set east [expr {($columns - 1) * $px}]
     set north [expr {($rows - 1) * $py}]
     set middle [expr {$east / 2.0}]
@@ -225,12 +228,14 @@ proc snap {value} {
 }
 
 proc new_cell {name} {
-    global shapes terminals spines reaches channels slots capacity generated placed
+    global shapes terminals spines reaches extensions channels slots capacity generated placed current
+    set current $name
     array unset placed
     set shapes {}
     set terminals {}
     set spines {}
     set reaches {}
+    set extensions {}
     array unset channels
     array unset slots
     array unset capacity
@@ -440,8 +445,15 @@ proc reach {net channel x} {
     lappend reaches [list $net $channel $x]
 }
 
+# give a net a track in a channel that reaches past x, as for a spine that
+# only passes through
+proc extend {net channel x} {
+    global extensions
+    lappend extensions [list $net $channel $x]
+}
+
 proc route {} {
-    global terminals spines reaches channels slots capacity pitch span
+    global terminals spines reaches extensions channels slots capacity pitch span
     array unset span
 
     # track extents; a reach ends exactly at its edge
@@ -455,6 +467,10 @@ proc route {} {
         lassign $item net channel x
         lappend extent($channel,$net) $x
         lappend ends($channel,$net) $x
+    }
+    foreach item $extensions {
+        lassign $item net channel x
+        lappend extent($channel,$net) $x
     }
     foreach item $spines {
         lassign $item net x only stops
@@ -533,6 +549,12 @@ proc route {} {
         if {$high - $low < 0.75} {
             if {$outward > 0} { set high [expr {$low + 0.75}] } else { set low [expr {$high - 0.75}] }
         }
+        if {$kind eq "m4"} {
+            # a cell's Metal4 port at its edge, straight into the channel
+            wire m4 $net [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+            via via3 $x $yt
+            continue
+        }
         if {$kind eq "tap"} { via via1 $x $y }
         if {$kind eq "gate" && abs($yt - $y) < 1e-6 && $long > 0} {
             # The same above minimum L, on the pad's outer side only, clear
@@ -576,7 +598,7 @@ proc route {} {
 # Different nets closer than the metal spacing rules, before any DRC run
 proc check_spacing {} {
     global shapes
-    set rule {m1 0.18 m2 0.21 m3 0.21 m4 0.21 m5 0.21 m6 1.64}
+    set rule {m1 0.18 m2 0.21 m3 0.21 m4 0.21 m5 0.21 m6 1.64 m7 2.0}
     set faults {}
     set count [llength $shapes]
     for {set i 0} {$i < $count} {incr i} {
@@ -1268,7 +1290,6 @@ proc draw_bias {} {
         wire m5 $bottom_net [expr {$east_spine($bottom_net) - 0.36}] [expr {$run($bottom_net) - 0.36}] [expr {$xb + 0.36}] [expr {$run($bottom_net) + 0.36}]
         via via4 $east_spine($bottom_net) $run($bottom_net)
     }
-    set south [expr {$mim_low - 57.0 - 0.6 - 0.5}]
 
     # vpg: the mirror gates, the diode, the core's drain and the kick
     spine vpg [between xsrcp2 xmirp2] {P1.g P2.sd N2.sd}
@@ -1298,8 +1319,8 @@ proc draw_bias {} {
     spine nfb [stripe xfbr 1] {N3.g N3.sd}
 
     # pump
-    spine ck [expr {[west_of xckp] - 0.35}] {P3.g N1.g} {} $south
-    spine ckb [expr {[west_of xckbp] - 0.35}] {P3.g N1.g} {} $south
+    spine ck [expr {[west_of xckp] - 0.35}] {P3.g N1.g} {} $north
+    spine ckb [expr {[west_of xckbp] - 0.35}] {P3.g N1.g} {} $north
     spine ckd [stripe xckp 1] {P3.sd N1.sd}
     spine ckbd [stripe xckbp 1] {P3.sd N1.sd}
     spine pa [stripe xpap 1] {P1.sd P1.g N1.sd N1.g}
@@ -1539,7 +1560,330 @@ proc draw_ota {} {
     gds write $out/ota.gds
 }
 
-foreach cell {units boot cmfb mdac_ref12 mdac_sw12 bias ota} {
+# Stage 1-2 core from the drawn cells
+
+# a drawn cell placed with its origin at x y, mirrored about x = 0 if asked
+proc place {cell name x y {mirror 0}} {
+    global instances
+    box values 0 0 0 0
+    if {$mirror} {
+        getcell $cell h child 0 0 parent [snap $x]um [snap $y]um
+    } else {
+        getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    }
+    identify $name
+    set instances($name) [list $cell $x $y $mirror]
+}
+
+# where a placed cell's port label lies in the core, {layer x y}
+proc port_of {name net {index 0}} {
+    global instances pins
+    lassign $instances($name) cell x0 y0 mirror
+    lassign [lindex $pins($cell,$net) $index] layer x y
+    list $layer [expr {$mirror ? $x0 - $x : $x0 + $x}] [expr {$y0 + $y}]
+}
+
+# A Metal4 port on a placed cell's north or south edge into a channel as a
+# terminal of the core net
+proc edge_port {name net core_net channel outward {index 0}} {
+    global terminals outlines instances
+    lassign [port_of $name $net $index] layer x y
+    lassign $instances($name) cell x0 y0
+    lassign $outlines($cell) x1 y1 x2 y2
+    set edge [expr {$outward > 0 ? $y0 + $y2 : $y0 + $y1}]
+    lappend terminals [list $core_net $channel $x $edge m4 $outward {}]
+}
+
+# A Metal3 port on a placed cell's side edge out to a spine at x on a stub;
+# returns the y that the spine must reach
+proc side_port {name net core_net x} {
+    global outlines instances pins
+    lassign [port_of $name $net] layer xl y
+    lassign $instances($name) cell x0 y0 mirror
+    lassign $outlines($cell) x1 y1 x2 y2
+    lassign [lindex $pins($cell,$net) 0] layer x_local
+    set local [expr {abs($x_local - $x1) < abs($x_local - $x2) ? $x1 : $x2}]
+    set edge [expr {$mirror ? $x0 - $local : $x0 + $local}]
+    set inside [expr {$x > $edge ? -0.2 : 0.2}]
+    wire m3 $core_net [expr {min($edge + $inside, $x - 0.05) - 0.1}] [expr {$y - 0.1}] [expr {max($edge + $inside, $x + 0.05) + 0.1}] [expr {$y + 0.1}]
+    via via3 $x $y
+    return $y
+}
+
+proc draw_core12 {} {
+    global out slots instances pins outlines shapes span terminals
+
+    foreach cell {ota cmfb mdac_sw12 boot mdac_units bias} {
+        load $cell
+        select top cell
+        set outlines($cell) [box values]
+    }
+    new_cell core12
+    array unset instances
+
+    # Floorplan, x = 0 on OTA-A's axis and the top at OTA-A's north edge
+    set routing 11.0
+    set plates 4.0
+    set south_ports 7.0
+    set below_ota 6.0
+    lassign $outlines(ota) ox1 oy1 ox2 oy2
+    set top $oy2
+    place ota xota 0 0
+    lassign $outlines(cmfb) cx1 cy1 cx2 cy2
+    set cmfb_y [expr {$oy1 - $below_ota - $cy2}]
+    place cmfb xcmfb 0 $cmfb_y
+    lassign $outlines(mdac_sw12) sx1 sy1 sx2 sy2
+    set column [expr {-max(-$ox1, $ox2) - $routing}]
+    set sw_y [expr {$top - $sy2}]
+    place mdac_sw12 xmdac1 [expr {$column - $sx2}] $sw_y
+    place mdac_sw12 xmdac2 [expr {-$column + $sx2}] $sw_y 1
+    lassign $outlines(boot) bx1 by1 bx2 by2
+    # Boosters 0.5 um apart, because each one's TopMetal1 strap ends at its
+    # north edge, 1.5 um from the MIM plate of the one above.
+    set y [expr {$sw_y + $sy1 - $south_ports + 0.5}]
+    foreach west {xbip xbin xba2p} east {xba2n xba1p xba1n} {
+        set y [expr {$y - 0.5 - $by2}]
+        place boot $west [expr {$column - $bx2}] $y
+        place boot $east [expr {-$column + $bx2}] $y 1
+        set y [expr {$y + $by1}]
+    }
+    set column_south $y
+    lassign $outlines(mdac_units) ux1 uy1 ux2 uy2
+    set array [expr {$column - ($sx2 - $sx1) - $plates}]
+    place mdac_units xcap1 [expr {$array - $ux2}] [expr {$top - $uy2}]
+    place mdac_units xcap2 [expr {-$array + $ux2}] [expr {$top - $uy2}] 1
+
+    # BIAS below a channel across the core, with its rows and resistors under
+    # the CMFB. Its origin is placed so that none of its north ports lines up
+    # with a line that comes down into the channel from above.
+    set h0_top [expr {min($cmfb_y + $cy1, $column_south) - 0.6}]
+    set h0_slots 34
+    channel H0 $h0_top -1 $h0_slots
+    lassign $outlines(bias) ax1 ay1 ax2 ay2
+    set bias_north [expr {$h0_top - 0.45 * $h0_slots - 0.5}]
+    place bias xbias -38.5 [expr {$bias_north - $ay2}]
+
+    # Channels below OTA-A and below each switch cell. vcp leaves OTA-A on
+    # the axis right above the CMFB's vcmfb, so its track is the first and
+    # vcmfb's the third.
+    channel G1 [expr {$oy1 - 0.6}] -1 9
+    array set slots {G1,vcp 0 G1,vcmfb 2}
+    channel S1 [expr {$sw_y + $sy1 - 0.6}] -1 13
+    channel S2 [expr {$sw_y + $sy1 - 0.6}] -1 13
+
+    # switch cells' south ports
+    foreach {name map} {
+        xmdac1 {vdda vdda vssa vssa pa p2 pab p2b pe p1e hi h1 lo l1 vrefp vrefp vrefn vrefn gsp gip gsn gin gfp ga2p gfn ga2n}
+        xmdac2 {vdda vdda vssa vssa pa p1 pab p1b pe p2e hi h2 lo l2 vrefp vrefp vrefn vrefn gsp ga2p gsn ga2n gfp ga1p gfn ga1n}
+    } {
+        set channel [expr {$name eq "xmdac1" ? "S1" : "S2"}]
+        foreach {net core_net} $map {
+            edge_port $name $net $core_net $channel -1
+        }
+    }
+
+    # OTA-A's south ports, each port's twin at -x as well where both are used
+    lassign [port_of xota outp] layer x_outp
+    lassign [port_of xota outn] layer x_outn
+    lassign [port_of xota vcmfb] layer x_vcmfb
+    foreach {net core_net x} [list \
+        outp oap $x_outp outp oap [expr {-$x_outp}] \
+        outn oan $x_outn outn oan [expr {-$x_outn}] \
+        vcmfb vcmfb $x_vcmfb vcmfb vcmfb [expr {-$x_vcmfb}] vcp vcp 0] {
+        lappend terminals [list $core_net G1 $x $oy1 m4 -1 {}]
+    }
+    foreach {net core_net} {boosta1 gca1 gca1 gca1 boostb1 gcb1 gcb1 gcb1 boosta2 gca2 gca2 gca2 boostb2 gcb2 gcb2 gcb2} {
+        edge_port xota $net $core_net G1 -1
+    }
+    foreach {net core_net} {outp oap outn oan vcmfb vcmfb} {
+        edge_port xcmfb $net $core_net G1 1
+    }
+    foreach net {vcm vbp p1 p1b p2 p2b vdda vssa} {
+        edge_port xcmfb $net $net H0 -1
+    }
+    foreach {net core_net} {vdda vdda vssa vssa vbn vbn vcn vcn vcnbuf vcn vcp vcp vbp vbp vcmi vcmi vpump vpump ck p1 ckb p1b} {
+        edge_port xbias $net $core_net H0 1
+    }
+
+    # OTA-A's bias, supply and select ports straight down to H0 beside the
+    # CMFB. vcp leaves the axis along G1 first.
+    foreach {net sign} {vcn -1 vbn -1 vdda -1 vdda 1 sela -1 selb 1} {
+        lassign [port_of xota $net] layer x
+        spine $net [expr {$sign * abs($x)}] H0 $oy1
+        extend $net H0 [expr {$sign * abs($x)}]
+    }
+    spine vcp [expr {$cx1 - 1.65}] {G1 H0}
+
+    # routing channels between the columns and OTA-A
+    set lines(1) {gip gin vinp vinn p1 p1b p2 p2b l1 h1 p1e vrefp vrefn vcmi vpump ga2p ga2n vdda vssa oan oap}
+    set lines(2) {ga1p ga1n - - p1 p1b p2 p2b l2 h2 p2e vrefp vrefn vcmi vpump ga2p ga2n vdda vssa oan oap}
+    foreach side {1 2} sign {1 -1} {
+        set k 0
+        foreach net $lines($side) {
+            set line_x($side,$net) [expr {$sign * ($column + 0.5 + 0.45 * $k)}]
+            set stops($side,$net) {}
+            incr k
+        }
+    }
+    foreach {side name map} {
+        1 xmdac1 {inp vinp inn vinn outp oap outn oan vcmi vcmi vpump vpump}
+        1 xbip {in vinp g gip ck p1 ckb p1b vdda vdda vssa vssa}
+        1 xbin {in vinn g gin ck p1 ckb p1b vdda vdda vssa vssa}
+        1 xba2p {in oap g ga2p ck p2 ckb p2b vdda vdda vssa vssa}
+        2 xmdac2 {inp oap inn oan outp oap outn oan vcmi vcmi vpump vpump}
+        2 xba2n {in oan g ga2n ck p2 ckb p2b vdda vdda vssa vssa}
+        2 xba1p {in oap g ga1p ck p1 ckb p1b vdda vdda vssa vssa}
+        2 xba1n {in oan g ga1n ck p1 ckb p1b vdda vdda vssa vssa}
+    } {
+        foreach {net core_net} $map {
+            lappend stops($side,$core_net) [side_port $name $net $core_net $line_x($side,$core_net)]
+        }
+    }
+    foreach side {1 2} channel {S1 S2} {
+        foreach net $lines($side) {
+            if {$net eq "-"} continue
+            set only [list $channel H0]
+            if {$net in {oap oan}} { set only G1 }
+            if {$net in {gip gin}} { set only $channel }
+            if {$net eq "vssa"} { lappend stops($side,$net) $top }
+            spine $net $line_x($side,$net) $only $stops($side,$net)
+            if {"H0" in $only} { extend $net H0 $line_x($side,$net) }
+        }
+    }
+
+    # bottom-plate lines from each switch cell's outer edge to the ends of its
+    # array's buses
+    foreach side {1 2} sign {1 -1} name {xmdac1 xmdac2} units {xcap1 xcap2} {
+        set k 0
+        foreach group {nf na nb pb pa pf} {
+            set net b$side$group
+            set x [expr {$sign * ($array + 0.5 + 0.45 * $k)}]
+            set y_top [side_port $name b$group $net $x]
+            lassign [port_of $units b$group] layer xl y_bus
+            set end [expr {$sign * ($array - 0.2)}]
+            wire m3 $net [expr {min($x, $end) - 0.15}] [expr {$y_bus - 0.1}] [expr {max($x, $end) + 0.15}] [expr {$y_bus + 0.1}]
+            via via3 $x $y_bus
+            via [expr {$layer eq "m2" ? "via2" : "via3"}] $end $y_bus
+            wire m4 $net [expr {$x - 0.1}] [expr {$y_bus - 0.15}] [expr {$x + 0.1}] [expr {$y_top + 0.15}]
+            incr k
+        }
+    }
+
+    route
+
+    # Summing nodes. Each array's nearer xp trunk and its xn trunk rise on
+    # TopMetal2 to one line each, xp's below xn's, over a Metal5 plane on vssa
+    # and between TopMetal2 guards on vssa. Each drop to a Metal4 port goes
+    # down on TopMetal1 through a hole in the plane.
+    set plane_low [expr {$top + 0.1}]
+    set plane_high [expr {$top + 20.0}]
+    set line(p) [expr {$top + 5.0}]
+    set line(n) [expr {$top + 13.0}]
+    set guards [list [expr {$top + 9.0}] [expr {$top + 17.0}]]
+    lassign [port_of xota inna] layer x_inna
+    lassign [port_of xota inpa] layer x_inpa
+    lassign [port_of xota innb] layer x_innb
+    lassign [port_of xota inpb] layer x_inpb
+    # Drops, each from its Metal4 port to x_drop. Ports closer than the
+    # TopMetal1 spacing allows (a switch cell's xp and xn, OTA-A's stage 2
+    # inputs) jog apart on Metal4 first.
+    set drops {}
+    foreach side {1 2} sw {xmdac1 xmdac2} {
+        foreach kind {p n} {
+            set net x$side$kind
+            lassign [port_of $sw x$kind] layer x_port
+            set x_drop [expr {$x_port + ($kind eq "p" ? -1.6 : 2.0) * ($side == 1 ? 1 : -1)}]
+            lappend drops [list $net $x_port $x_drop]
+        }
+    }
+    lappend drops [list x1p [expr {-abs($x_inna)}] [expr {-abs($x_inna)}]]
+    lappend drops [list x1n [expr {-abs($x_inpa)}] [expr {-abs($x_inpa)}]]
+    lappend drops [list x2p [expr {abs($x_innb)}] [expr {abs($x_innb) - 3.4}]]
+    lappend drops [list x2n [expr {abs($x_inpb)}] [expr {abs($x_inpb) + 2.8}]]
+    set holes {}
+    foreach drop $drops {
+        lassign $drop net x_port x_drop
+        set kind [string index $net end]
+        set yv4 [expr {$top + 0.7}]
+        set yv5 [expr {$top + 1.7}]
+        wire m4 $net [expr {$x_port - 0.1}] $top [expr {$x_port + 0.1}] [expr {$yv4 + 0.15}]
+        wire m4 $net [expr {min($x_port, $x_drop) - 0.15}] [expr {$yv4 - 0.15}] [expr {max($x_port, $x_drop) + 0.15}] [expr {$yv4 + 0.15}]
+        via via4 $x_drop $yv4
+        wire m5 $net [expr {$x_drop - 0.4}] [expr {$top + 0.3}] [expr {$x_drop + 0.4}] [expr {$top + 2.1}]
+        via via5 $x_drop $yv5
+        wire m6 $net [expr {$x_drop - 0.82}] [expr {$yv5 - 0.82}] [expr {$x_drop + 0.82}] [expr {$line($kind) + 1.2}]
+        wire m6 $net [expr {$x_drop - 1.2}] [expr {$line($kind) - 1.2}] [expr {$x_drop + 1.2}] [expr {$line($kind) + 1.2}]
+        rect via6 [expr {$x_drop - 0.95}] [expr {$line($kind) - 0.95}] [expr {$x_drop + 0.95}] [expr {$line($kind) + 0.95}]
+        lappend holes [list [expr {$x_drop - 1.0}] [expr {$x_drop + 1.0}]]
+        lappend reach_x($net) $x_drop
+    }
+
+    # trunks and lines
+    foreach side {1 2} units {xcap1 xcap2} {
+        lassign [port_of $units xn] layer x_n
+        set x_p 0
+        foreach index {0 1} {
+            lassign [port_of $units xp $index] layer x
+            if {abs($x) < abs($x_p) || $x_p == 0} { set x_p $x }
+        }
+        foreach kind {p n} x [list $x_p $x_n] {
+            set net x$side$kind
+            wire m7 $net [expr {$x - 1.0}] [expr {$top - 0.5}] [expr {$x + 1.0}] [expr {$line($kind) + 1.0}]
+            set ends [concat $reach_x($net) $x]
+            set low [expr {min([tcl::mathfunc::min {*}$ends], $x) - 1.0}]
+            set high [expr {max([tcl::mathfunc::max {*}$ends], $x) + 1.0}]
+            wire m7 $net $low [expr {$line($kind) - 1.0}] $high [expr {$line($kind) + 1.0}]
+        }
+    }
+
+    # guards, each tied down to the plane at its ends and in the middle
+    lassign [port_of xcap1 xn] layer x_n1
+    set guard_end [expr {abs($x_n1) - 3.5}]
+    foreach y $guards {
+        wire m7 vssa [expr {-$guard_end}] [expr {$y - 1.0}] $guard_end [expr {$y + 1.0}]
+        foreach x [list [expr {-$guard_end + 1.5}] 4.5 [expr {$guard_end - 1.5}]] {
+            rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+            wire m6 vssa [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+            via via5 $x $y
+        }
+    }
+
+    # Metal5 plane with the holes, over the arrays' north dummy rows
+    lassign [port_of xcap1 VSSA] layer x_west
+    set plane_west [expr {$x_west - 1.0}]
+    set holes [lsort -real -index 0 $holes]
+    set x $plane_west
+    foreach hole $holes {
+        lassign $hole x1 x2
+        wire m5 vssa $x $plane_low $x1 [expr {$top + 2.7}]
+        set x $x2
+    }
+    wire m5 vssa $x $plane_low [expr {-$plane_west}] [expr {$top + 2.7}]
+    wire m5 vssa $plane_west [expr {$top + 2.7}] [expr {-$plane_west}] $plane_high
+    foreach sign {1 -1} {
+        wire m5 vssa [expr {$sign * $plane_west}] [expr {$top - 0.6}] [expr {$sign * ($array + 0.1)}] $plane_low
+    }
+
+    # vssa up to the plane from the routing channels and from OTA-A's north
+    # vssa spines, except the two that stage 2's input jogs pass over
+    foreach x [list -13.5 -15.3 -17.1 15.3 $line_x(1,vssa) $line_x(2,vssa)] {
+        wire m4 vssa [expr {$x - 0.1}] [expr {$top - 0.3}] [expr {$x + 0.1}] [expr {$top + 0.55}]
+        via via4 $x [expr {$top + 0.4}]
+    }
+    check_spacing
+
+    # ports on their wiring, in the schematic's order
+    set index 0
+    foreach net {vinp vinn oap oan ga1p ga1n vrefp vrefn vcm p1 p1b p2 p2b p1e p2e sela selb h1 l1 h2 l2 vbn vcn vcp vbp vcmi vpump vdda vssa} {
+        incr index
+        set channel [expr {$net in {oap oan} ? "G1" : "H0"}]
+        lassign $span($channel,$net) west east
+        pin $net m3 [expr {$west + 0.15}] [slot_y $channel $slots($channel,$net)] $index
+    }
+    gds write $out/core12.gds
+}
+
+foreach cell {units boot cmfb mdac_ref12 mdac_sw12 bias ota core12} {
     if {[catch draw_$cell message]} {
         puts stderr "core12.tcl: $message"
         exit 1
