@@ -22,9 +22,10 @@ the codes with the measured weights.
 
 The figures below are schematic simulations of the whole transistor-level
 circuit or of its blocks, each made by `signoff sim signoff/mosaic_pipe.toml
-BENCH --corner CORNER` (the bench is named in the last column). Nothing is
-drawn yet, so no figure is from layout, and the real-number model is not
-written yet, so no figure is from the model. Corners: tt (1.2 V, 27 C),
+BENCH --corner CORNER` (the bench is named in the last column). The stage 1-2
+core is drawn, but no row simulates its extraction yet, so no figure is from
+layout, and the real-number model is not written yet, so no figure is from
+the model. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
@@ -67,7 +68,7 @@ The first two make targets below do all the set-up on a fresh machine:
 | `make converter` | builds the back end for ngspice's d_cosim and runs the whole converter at typical (calibration, then the 64-sample record), printing its figures |
 | `make test` | unit tests of the measurement scripts, the back end's Icarus bench, the d_cosim smoke deck, and `signoff run` on every configuration in `signoff/` |
 | `make calibration-range` | runs stage 2's forced levels at zero input over 30 mismatch samples at ss_cold and ff_cold and prints stage 3's input range (outside CI, a few CPU-hours) |
-| `make layout` | draws the cells of the stage 1-2 core in Magic into `build/layout/`, one GDS each (so far the MDAC unit array, the MDAC switch cell and its reference cell, the booster and the CMFB) |
+| `make layout` | draws the stage 1-2 core and each of its cells (MDAC unit array, MDAC switch cell and its reference cell, booster, CMFB, BIAS, OTA-A) in Magic into `build/layout/`, one GDS each |
 | `python3 scripts/cpu_account.py -- COMMAND` | runs the command, passes its exit status through and ends with its CPU minutes per signoff bench (over corners and samples), for the fault reruns and in total (`cpu: total`) |
 
 `.ci/run` installs what the project uses and runs `make test` under `scripts/cpu_account.py`.
@@ -90,6 +91,6 @@ which CI prints.
 | `scripts/` | measurements on the converter record |
 | `tests/` | unit tests, the back end's bench, the d_cosim smoke deck, and under `tests/cases/` the synthetic decks that test the bench measurements |
 | `sweeps/` | the strobe-delay sweep and the calibration-range run, outside CI by `make strobe-sweep` and `make calibration-range` |
-| `layout/` | the Magic script that draws the stage 1-2 core, and the picture script for the documents |
+| `layout/` | the Magic script that draws the stage 1-2 core, the script that restores the resistor layers that Magic leaves out, and the picture script for the documents |
 | `doc/` | block ports, design review, design notes, strobe-delay sweep, calibration range, layout |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
