@@ -85,7 +85,13 @@ calibration-range:
 LAYOUT_CELLS := mdac_units boot cmfb mdac_ref12 mdac_sw12 bias ota core12
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(BUILD)/lvs/core12.sp
+
+# LVS compares the drawn core with its schematic less the estimated wire
+# loads, which the drawing replaces with its own wiring
+$(BUILD)/lvs/core12.sp: cells/core12.sp
+	mkdir -p $(@D)
+	sed '/^cw/d' $< > $@
 
 $(LAYOUT_GDS) &: layout/core12.tcl layout/resistor_layers.py
 	mkdir -p $(BUILD)/layout
@@ -98,6 +104,10 @@ $(LAYOUT_GDS) &: layout/core12.tcl layout/resistor_layers.py
 doc/mdac_units.png: $(BUILD)/layout/mdac_units.gds layout/snapshot.py
 	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$< -rd cell=mdac_units -rd png=$@
 
+# picture of the whole core for doc/layout.rst and the README
+doc/core12.png: $(BUILD)/layout/core12.gds layout/snapshot.py
+	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$< -rd cell=core12 -rd png=$@
+
 test-units:
 	$(TIMED) $(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
@@ -108,7 +118,7 @@ test-backend: $(BUILD)/tests/backend_tb.vvp
 test-cosim: cosim
 	cd $(BUILD)/cosim && $(TIMED) $(NGSPICE) -b ../../tests/cosim_smoke.sp
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(TIMED) $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \

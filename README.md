@@ -59,6 +59,18 @@ weights that calibration measured beside the nominal ones (stage 1: 804 and
 Rows that are missed, and every part not built yet, are listed with their
 reasons in `signoff/pending`.
 
+## Layout
+
+The stage 1-2 core (OTA-A, its CMFB, BIAS, the six bootstrapped drivers and
+both MDACs) is drawn by `layout/core12.tcl` and is 295.4 x 261.2 µm
+(77145 µm²). `signoff/core12.toml` checks it and each drawn cell it places
+with the kit's DRC deck, LVS in netgen and a capacitance-only extraction, and
+holds the extracted differential coupling of the stage 1 summing nodes to
+0.015 fF (0 fF drawn). The benches still simulate the core's schematic with
+estimated wire loads. See `doc/layout.rst`.
+
+![core12](doc/core12.png)
+
 ## Using it
 
 The first two make targets below do all the set-up on a fresh machine:
