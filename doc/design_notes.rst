@@ -181,6 +181,38 @@ Error that grew with the input slope
    capacitor voltage against the slope while tracking, and takes the
    sample at the crossing minus that delay (``aperture_ps``).
 
+Record error at 0.45 LSB RMS (open)
+   The noiseless 64-sample record must stay within about 0.30 LSB RMS for
+   the SNDR row, and at tt it gives 0.45 LSB RMS (57.1 dB, 2.40 LSB worst,
+   chgtol 1e-14 deck). We located it stage by stage in one tt run that saved
+   every OTA output and the clock phases. At each amplification phase's end
+   we fitted each stage's residue as gain x input + step x D + offset, with
+   stage 1's input taken 60 ps before p1e falls, where the fit is best.
+
+   =====  ========  ==========  =====================  ==================
+   Stage  Gain      Step, mV    Fit residual, mV RMS   Residual at input
+   =====  ========  ==========  =====================  ==================
+   1      1.8519    338.4       0.123                  0.085 LSB
+   2      1.8514    338.6       0.082                  0.031 LSB
+   3      1.9912    394.3       0.036                  0.007 LSB
+   4      1.9906    394.2       0.015                  0.001 LSB
+   5      1.9942    394.9       0.084                  0.004 LSB
+   6      1.9934    395.0       0.040                  0.001 LSB
+   7      1.9841    392.8       0.165                  0.002 LSB
+   8      1.9908    394.9       0.099                  0.001 LSB
+   =====  ========  ==========  =====================  ==================
+
+   Every stage is linear to well under the target once its own gain and
+   step are known, and stage 1 shows no memory of the previous residue (a
+   coefficient of -0.0004). Stages 3 to 8 are not calibrated, though, and
+   their gains are 0.29 to 0.80 % under 2 (0.44 % at stage 3, where about
+   0.03 % is wanted), so each of their decision edges leaves a step in the
+   transfer. The steps also correspond to 0.396 V between the references
+   instead of 0.4 V, about what the ladder's 36 uA (read in the settle rig)
+   drops across each 50 ohm reference source of the bench. We take the uncalibrated gain errors to be the main part of the
+   record error, but a reconstruction of the record from these fits has not
+   been run. The fix the review names is more gain at swing in OTA-B to -D.
+
 Shared OTA and BIAS
 -------------------
 
@@ -280,6 +312,21 @@ Settling at ss_hot (open)
    More tail current settles faster, but at 1.08 V it leaves the boosters
    only about 0.15 V of Vsd (their Vsg less the cascode's Vgs), so the gain
    row fails first. The OTA keeps the 200 uA design.
+
+Drawn wiring against the estimated wire loads (open)
+   The drawn core carries 3 to 29 times the wire loads that the schematic
+   estimated (layout notes, core12 results): 210 and 240 fF on OTA-A's
+   outputs against 20, 116 fF on each of ga2p and ga2n against 4, 65 to 76
+   fF on each bottom plate against 10 to 20, 105 to 131 fF on the p1 and p2
+   lines against 20 to 35. With the drawn totals put into the schematic as
+   loads to ground, settle at ss_hot gave -1.70 mV at +0.39 V (against 0.25)
+   and memory at ss_cold 2.17 mV (stage 1 0.93 mV, against 0.25). The
+   extracted core itself was not simulated to the end: memory on it at
+   ss_cold did not finish in 30 minutes, several times the schematic's run
+   time. Lumping a coupling to ground overstates some of these loads, but
+   the core's routes must come down, and ga2p and ga2n, which cross the
+   whole core against a boot capacitor of about 385 fF, come first. The
+   benches keep the estimates until then.
 
 Late start-up of vcn at ss_hot
    With vcn as the booster supply, its replica branch first took its
