@@ -18,6 +18,19 @@ the codes with the measured weights.
  19 raw bits -> BACK END (align, calibrate, correct) -> DOUT[11:0], CAL_BUSY;  FORCE, DITHER -> stages
 ```
 
+## Input and clock
+
+The converter is meant to take a differential input of any level up to full
+scale (0.8 Vpp differential, about VCM = 0.6 V) at any frequency up to
+Nyquist (10 MHz at 20 MS/s), from a 50 ohm source, with CLK at 20 MHz and a
+duty cycle of 45 to 55 %. The two phases follow CLK's high and low times less
+the non-overlap gaps, so a duty cycle off 50 % shortens one amplification
+phase. So far only -1 dBFS at 9.0625 MHz
+with a 50 % clock has been simulated (the converter bench). `make inputs`
+runs the converter near Nyquist at -0.1 dBFS, at -20 dBFS at a low
+frequency, and at 45 % and 55 % duty cycle, and those runs are listed as
+not made yet in `signoff/pending`.
+
 ## Results
 
 The figures below are schematic simulations of the whole transistor-level
