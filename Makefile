@@ -1,5 +1,6 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
+OPENVAF  ?= openvaf
 NGSPICE  ?= ngspice
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
@@ -12,15 +13,20 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 TIMED = bash -c 'start=$$(date +%s); "$$@"; status=$$?; echo "time: $$(( $$(date +%s) - start )) s for $$*"; exit $$status' --
 
-.PHONY: all cosim converter slice strobe-sweep calibration-range layout test test-units test-backend test-cosim signoff
+.PHONY: all cosim converter slice slice-compare strobe-sweep calibration-range layout test test-units test-backend test-cosim signoff
 
 all: cosim
 
-cosim: $(BUILD)/cosim/backend_cosim.vvp
+# the back end for d_cosim and the step guard, both loaded by the converter decks
+cosim: $(BUILD)/cosim/backend_cosim.vvp $(BUILD)/cosim/stepguard.osdi
 
 $(BUILD)/cosim/backend_cosim.vvp: rtl/backend.sv sim/backend_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
+
+$(BUILD)/cosim/stepguard.osdi: sim/stepguard.va
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 $(BUILD)/tests/backend_tb.vvp: rtl/backend.sv tests/backend_tb.sv
 	mkdir -p $(@D)
@@ -30,17 +36,28 @@ $(BUILD)/tests/backend_tb.vvp: rtl/backend.sv tests/backend_tb.sv
 converter: cosim
 	$(TIMED) $(SIGNOFF) sim signoff/mosaic_pipe.toml converter --corner tt
 
-# timed 10-cycle slice of the converter deck, at CORNER
+# timed 10-cycle slice of the converter deck, at CORNER. With RELTOL set it runs
+# at that reltol in a folder of its own, and slice-compare sets its codes
+# against those of the deck's own tolerance.
 CORNER ?= tt
+RELTOL ?=
+SLICE = $(BUILD)/slice/$(CORNER)$(if $(RELTOL),_reltol_$(RELTOL))
+SLICE_CODES = spec/converter_slice/$(CORNER)/codes.log
+
 slice: cosim
-	mkdir -p $(BUILD)/slice
-	sed -e 's#\.\./cells/#../../cells/#' -e 's/^\.param tstop=.*/.param tstop={tfirst+10*tper}/' \
-	  -e '/^wrdata/d' -e 's/from=2.0u to=5.5u/from=100n to=500n/' benches/converter.sp > $(BUILD)/slice/converter_slice.sp
+	mkdir -p $(SLICE)
+	sed -e 's#\.\./cells/#../../../cells/#' -e 's/^\.param tstop=.*/.param tstop={tfirst+10*tper}/' \
+	  -e '/^wrdata/d' -e 's/from=2.0u to=5.5u/from=100n to=500n/' \
+	  $(if $(RELTOL),-e 's/\( reltol=\)[^ ]*/\1$(RELTOL)/') benches/converter.sp > $(SLICE)/converter_slice.sp
 	{ printf 'kind = "models"\nkit = "ihp-sg13g2"\n[models]\nno_liberty = "timing slice"\n\n'; \
 	  sed -n '/^\[\[corner\]\]/,/^$$/p' signoff/mosaic_pipe.limits.toml; \
 	  awk '/^\[\[cell\]\]/{keep=1} /^\[\[(bench|fault)\]\]/{keep=0} keep' signoff/mosaic_pipe.toml; \
-	  printf '[[bench]]\nname = "converter_slice"\ndeck = "$(BUILD)/slice/converter_slice.sp"\nminutes = 60\n'; } > $(BUILD)/slice/slice.toml
-	$(TIMED) $(SIGNOFF) sim $(BUILD)/slice/slice.toml converter_slice --corner $(CORNER) -j $(JOBS)
+	  printf '[[bench]]\nname = "converter_slice"\ndeck = "$(SLICE)/converter_slice.sp"\nminutes = 60\n'; } > $(SLICE)/slice.toml
+	$(TIMED) $(SIGNOFF) sim $(SLICE)/slice.toml converter_slice --corner $(CORNER) -j $(JOBS) --out $(SLICE)/run
+
+# codes of the slice at RELTOL against the slice at the deck's own tolerance, both at CORNER
+slice-compare:
+	$(PYTHON) scripts/slice_compare.py $(BUILD)/slice/$(CORNER)/run/$(SLICE_CODES) $(BUILD)/slice/$(CORNER)_reltol_$(RELTOL)/run/$(SLICE_CODES)
 
 # strobe-delay sweep of stage 3, outside CI
 strobe-sweep:

@@ -77,11 +77,47 @@ rd3 bd3 d3 1k
 .ic v(xdut.ocp)=0.6 v(xdut.ocn)=0.6 v(xdut.odp)=0.6 v(xdut.odn)=0.6
 .ic v(xdut.vpump)={vdd+0.37}
 
-* Keep chgtol at 1e-14 or below. At 1e-13 the truncation-error test ignored
-* every node under about 100 fF, so steps of 60 to 110 ps crossed the
-* comparators' regeneration (30 ps at ss_hot), Newton diverged, and the
-* retries, which start from the diverged iterate, failed down to the smallest
-* step. The trapezoidal method rang on the latch outputs.
+* Step guards on every regenerative pair: the nineteen comparator latches,
+* enabled by their strobes, and the eight reset-gate level shifters. While one
+* of them is deciding, no step exceeds 10 ps, below the regeneration time
+* constant (17 ps at tt, 27 ps at ss_hot). A step across the regeneration made
+* Newton diverge, and the retries, which start from the diverged iterate,
+* failed down to the smallest step. The node names are the flattened ones of
+* the cells, so each must be an inner node of its cell, never a port.
+.param tguard=10p
+.model guard_latch stepguard tbound={tguard} reset_level={vdd-0.1} enable_level={vdd/2}
+.model guard_shift stepguard tbound={tguard} reset_level={vdd+1} enable_level={vdd/2}
+nguard1h xdut.xfront.xc1h.outp xdut.xfront.xc1h.outn xdut.sto guard_latch
+nguard1l xdut.xfront.xc1l.outp xdut.xfront.xc1l.outn xdut.sto guard_latch
+nguard2h xdut.xfront.xc2h.outp xdut.xfront.xc2h.outn xdut.ste guard_latch
+nguard2l xdut.xfront.xc2l.outp xdut.xfront.xc2l.outn xdut.ste guard_latch
+nguard3h xdut.xfront.xs34.xc3h.outp xdut.xfront.xs34.xc3h.outn xdut.sto guard_latch
+nguard3l xdut.xfront.xs34.xc3l.outp xdut.xfront.xs34.xc3l.outn xdut.sto guard_latch
+nguard4h xdut.xfront.xs34.xc4h.outp xdut.xfront.xs34.xc4h.outn xdut.ste guard_latch
+nguard4l xdut.xfront.xs34.xc4l.outp xdut.xfront.xs34.xc4l.outn xdut.ste guard_latch
+nguard5h xdut.xs56.xcoh.outp xdut.xs56.xcoh.outn xdut.sto guard_latch
+nguard5l xdut.xs56.xcol.outp xdut.xs56.xcol.outn xdut.sto guard_latch
+nguard6h xdut.xs56.xceh.outp xdut.xs56.xceh.outn xdut.ste guard_latch
+nguard6l xdut.xs56.xcel.outp xdut.xs56.xcel.outn xdut.ste guard_latch
+nguard7h xdut.xs78.xcoh.outp xdut.xs78.xcoh.outn xdut.sto guard_latch
+nguard7l xdut.xs78.xcol.outp xdut.xs78.xcol.outn xdut.sto guard_latch
+nguard8h xdut.xs78.xceh.outp xdut.xs78.xceh.outn xdut.ste guard_latch
+nguard8l xdut.xs78.xcel.outp xdut.xs78.xcel.outn xdut.ste guard_latch
+nguardf1 xdut.xflash.xcmp1.outp xdut.xflash.xcmp1.outn xdut.sto guard_latch
+nguardf2 xdut.xflash.xcmp2.outp xdut.xflash.xcmp2.outn xdut.sto guard_latch
+nguardf3 xdut.xflash.xcmp3.outp xdut.xflash.xcmp3.outn xdut.sto guard_latch
+nguardr1 xdut.xfront.xcore.xmdac1.xref.gr xdut.xfront.xcore.xmdac1.xref.grb vdda guard_shift
+nguardr2 xdut.xfront.xcore.xmdac2.xref.gr xdut.xfront.xcore.xmdac2.xref.grb vdda guard_shift
+nguardr3 xdut.xfront.xs34.xmdac3.xref.gr xdut.xfront.xs34.xmdac3.xref.grb vdda guard_shift
+nguardr4 xdut.xfront.xs34.xmdac4.xref.gr xdut.xfront.xs34.xmdac4.xref.grb vdda guard_shift
+nguardr5 xdut.xs56.xmdaco.xref.gr xdut.xs56.xmdaco.xref.grb vdda guard_shift
+nguardr6 xdut.xs56.xmdace.xref.gr xdut.xs56.xmdace.xref.grb vdda guard_shift
+nguardr7 xdut.xs78.xmdaco.xref.gr xdut.xs78.xmdaco.xref.grb vdda guard_shift
+nguardr8 xdut.xs78.xmdace.xref.gr xdut.xs78.xmdace.xref.grb vdda guard_shift
+
+* Charge tolerance at 1e-14, as at 1e-13 the truncation-error test let steps of
+* 60 to 110 ps cross the regeneration even at trtol 1. The trapezoidal method
+* rang on the latch outputs.
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 rshunt=1e11 cshunt=1e-17 klu
 .save v(vinp) v(vinn) v(xdut.xfront.xcore.xmdac1.xref.gr) v(xdut.vcmi) v(vdda)
 + v(xdut.xfront.xcore.b1pf) v(xdut.xfront.xcore.b1nf) v(xdut.xfront.xcore.x1p) v(xdut.xfront.xcore.x1n)
@@ -89,7 +125,12 @@ rd3 bd3 d3 1k
 .tran 1n {tstop}
 
 .control
+pre_osdi $ROOT/build/cosim/stepguard.osdi
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an A
+* device. The bridges and d_cosim only read thresholds and drive ramps, and the
+* guards bound the decisions, so the analog part keeps ngspice's usual trtol.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -12,6 +12,10 @@
 //   sample N T_NS DOUT     valid code of sample N
 // N counts rising clock edges from the first one after RST_N is released, and
 // T_NS is the time of edge N. Times are taken here, after the input bridge.
+//
+// codes.log has the weighted sum that DOUT of sample N is taken from, in
+// quarter counts, for every sample, calibration included:
+//   code N T_NS SUM        T_NS is the time of edge N + LATENCY
 
 module backend_cosim (
   input  wire [24:0] digital_in,
@@ -74,6 +78,24 @@ module backend_cosim (
     end else begin
       rise_time[rises % TIMES] = $realtime;
       rises++;
+    end
+
+  // Every conversion, for comparing runs that are still calibrating. The
+  // edge count is kept here, because rises moves on the same edge.
+  int code_file;
+  int code_edges = 0;
+
+  initial code_file = $fopen("codes.log", "w");
+
+  always @(posedge clk)
+    if (!rst_pin_n) begin
+      code_edges = 0;
+    end else begin
+      if (code_edges >= u_backend.LATENCY) begin
+        $fdisplay(code_file, "code %0d %0.3f %0d", code_edges - u_backend.LATENCY, $realtime, u_backend.code_next);
+        $fflush(code_file);
+      end
+      code_edges++;
     end
 
   // Sums are final on the edge that loads the weights

@@ -64,7 +64,8 @@ The first two make targets below do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make converter` | builds the back end for ngspice's d_cosim and runs the whole converter at typical (calibration, then the 64-sample record), printing its figures |
+| `make converter` | builds the back end for ngspice's d_cosim and the step guard, and runs the whole converter at typical (calibration, then the 64-sample record), printing its figures |
+| `make slice CORNER=ss_hot` | runs a timed 10-cycle slice of the converter deck; with `RELTOL=1e-4` it runs the same slice at that reltol in a folder of its own, and `make slice-compare CORNER=ss_hot RELTOL=1e-4` then prints the back end's codes of both, sample by sample |
 | `make test` | unit tests of the measurement scripts, the back end's Icarus bench, the d_cosim smoke deck, and `signoff run` on every configuration in `signoff/` |
 | `make calibration-range` | runs stage 2's forced levels at zero input over 30 mismatch samples at ss_cold and ff_cold and prints stage 3's input range (outside CI, a few CPU-hours) |
 | `make layout` | draws the cells of the stage 1-2 core in Magic into `build/layout/`, one GDS each (so far the MDAC unit array, the MDAC switch cell and its reference cell, the booster and the CMFB) |
@@ -73,7 +74,7 @@ The first two make targets below do all the set-up on a fresh machine:
 `.ci/run` installs what the project uses and runs `make test` under `scripts/cpu_account.py`.
 
 The project needs `signoff`, the sign-off tool of this design environment, with
-ngspice 45 (with d_cosim), Icarus Verilog and the IHP SG13G2 kit under
+ngspice 45 (with d_cosim), Icarus Verilog, OpenVAF and the IHP SG13G2 kit under
 `$PDK_ROOT`, and Magic and KLayout for `make layout`. Only a `SIGNOFF PASS`
 verdict is signed off. Every figure that is not met yet, and every block, bench
 or fault that is not built yet, is listed with its reason in `signoff/pending`,
@@ -86,7 +87,7 @@ which CI prints.
 | `cells/` | one SPICE subcircuit per block, sizes explained beside the devices |
 | `benches/` | ngspice decks that the sign-off runs |
 | `rtl/` | synthesisable back end |
-| `sim/` | the back end's d_cosim wrapper, with its log |
+| `sim/` | the back end's d_cosim wrapper, with its logs, and the time-step guard of the converter decks (Verilog-A, built by OpenVAF) |
 | `scripts/` | measurements on the converter record |
 | `tests/` | unit tests, the back end's bench, the d_cosim smoke deck, and under `tests/cases/` the synthetic decks that test the bench measurements |
 | `sweeps/` | the strobe-delay sweep and the calibration-range run, outside CI by `make strobe-sweep` and `make calibration-range` |
