@@ -1,8 +1,8 @@
 * memory: stage-2 residue shift after an opposite full-scale previous sample
 .include stage12.inc
 
-* The clock period stays 50 ns, and its low time is set so that the
-* amplification phase lasts exactly 22 ns at the corner (see the control block).
+* The clock period stays 50 ns, and its high time is set after the second
+* cycle so that the amplification phase lasts exactly 22 ns at the corner.
 .param tlow=23.5n thigh={50n-tlow} tper=50n
 .param vfs=0.198 prev=1 xin=0
 .param tc={5n+thigh+tlow/2}
@@ -12,7 +12,8 @@ rclk clks clk 50
 
 * Samples 0 to 5 at zero, sample 6 at prev times full scale, sample 7 at xin,
 * then zero. Sample 7 is late enough that the CMFB, the pump and vcn have left
-* their start values behind.
+* their start values behind. The input keeps the nominal timing, so its steps
+* lie up to 1 ns off the middle of the low phase once the duty is set.
 vinp inps 0 pwl(0 0.6 {tc+5*tper} 0.6 {tc+5*tper+0.2n} {0.6+prev*vfs} {tc+6*tper} {0.6+prev*vfs}
 + {tc+6*tper+0.2n} {0.6+xin*vfs} {tc+7*tper} {0.6+xin*vfs} {tc+7*tper+0.2n} 0.6)
 rinp inps vinp 50
@@ -20,21 +21,22 @@ vinn inns 0 pwl(0 0.6 {tc+5*tper} 0.6 {tc+5*tper+0.2n} {0.6-prev*vfs} {tc+6*tper
 + {tc+6*tper+0.2n} {0.6-xin*vfs} {tc+7*tper} {0.6-xin*vfs} {tc+7*tper+0.2n} 0.6)
 rinn inns vinn 50
 
+.csparam tperc = {tper}
+.csparam vddc = {vdd}
 .options method=gear reltol=1e-4 rshunt=1e11 gmin=1e-11
 .save v(xfront.oap) v(xfront.oan) v(p1e) v(p2e) v(p2) v(sela) v(vdda) v(xfront.xcore.gca1)
-.tran 0.2n 110n
 
 .control
 set num_threads=1
 
-* phase length: two cycles at the nominal duty, then the low time that gives 22 ns
-run
-let half = 0.5 * v(vdda)
-meas tran vh find half at=1n
-meas tran amp0 trig v(p2) val=vh rise=2 targ v(p2e) val=vh fall=3
-let low = 23.5n + 22n - amp0
-set low = "$&low"
-alterparam tlow = $low
+* Each run stops after the second amplification phase, which ran at the
+* nominal duty, and takes the clock's high time that gives 22 ns from there
+* on. The stop lies before the next falling CLK edge, which already takes the
+* new high time. Both runs do the same, so they share every step up to sample 6.
+* CLK stays high for at most 27 ns at every corner, so the last measure, on
+* the ninth falling edge of p1e, lies before the stop time.
+let tstop = 5n + 8 * tperc + 30n
+set tstop = "$&tstop"
 
 * p2e falls once as CLK first rises, so phase k of either kind ends at fall k + 2
 * of p2e and k + 1 of p1e; sample 7's residues are taken there
@@ -42,7 +44,15 @@ set k = 1
 foreach level 1 -1
   alterparam prev = $level
   reset
-  tran 0.2n 457n
+  stop when time > 108n
+  tran 0.2n $tstop
+  delete all
+  let half = 0.5 * v(vdda)
+  meas tran vh find half at=1n
+  meas tran amp0 trig v(p2) val=vh rise=2 targ v(p2e) val=vh fall=3
+  let width = tperc - (23.5n + 22n - amp0) - 100p
+  alter @vclk[pulse] = [ 0 $&vddc 5n 100p 100p $&width $&tperc ]
+  resume
   let res = v(xfront.oap) - v(xfront.oan)
   let half = 0.5 * v(vdda)
   meas tran vh find half at=1n
