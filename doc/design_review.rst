@@ -173,7 +173,7 @@ the plan for the corners, the drawn core and the model.
      - serious
      - ``cells/mdac.sp`` chose its switches with ``.if``, which the sign-off netlister drops, so every MDAC carried both switch sets and every first-cut figure came from that circuit.
      - Two MDAC parents with no conditionals, ``mdac_boot`` (bootstrapped switches, stages 1 to 4) and ``mdac_tg`` (transmission gates), over the leaf cells ``mdac_ref``, ``mdac_caps`` and ``mdac_units``. Every row was measured again (Baselines).
-     - ``tests/test_cells.py`` fails on any conditional under ``cells/``. LVS of the drawn core, once it is assembled.
+     - ``tests/test_cells.py`` fails on any conditional under ``cells/``. LVS of the drawn core in ``signoff/core12.toml``.
    * - S2
      - serious
      - The SNDR row needs the noiseless record within about 0.30 LSB RMS, and no figure showed it.
@@ -188,7 +188,7 @@ the plan for the corners, the drawn core and the model.
      - serious
      - Coupling from stage 1's summing node to the OTA outputs, the ga1 booster gates and MDAC2's bottom plates carries the previous residue into stage 1.
      - Summing nodes in a grounded shield, crossed only at right angles on non-adjacent layers.
-     - Not run yet: the core is not assembled. The x1p and x1n couplings will be printed after extraction and held to 0.015 fF, and memory will run on the extracted core at ss_cold first.
+     - ``signoff/core12.toml`` prints the extracted differential couplings of x1p and x1n and holds them to 0.015 fF (0 fF drawn). Memory on the extracted core at ss_cold did not finish in 30 minutes, and with the drawn wiring as loads to ground it gives 2.17 mV (open).
    * - S5
      - serious
      - With noise, each calibrated weight from 4 conversions a level adds about 3.4e-8 V2, which leaves the SNDR row at 55.8 to 56.1 dB at 85 C.
@@ -198,12 +198,12 @@ the plan for the corners, the drawn core and the model.
      - serious
      - CI took about 255 CPU-minutes, about 130 minutes on a 2-core machine.
      - Settle and memory run on the stage 1-2 core with its clock, comparators and stage 3 as load. Each bench's ``minutes`` is its budget.
-     - ``scripts/cpu_account.py`` prints each bench's CPU time and the total at the end of the CI log.
+     - ``scripts/cpu_account.py`` prints each bench's CPU time and the total at the end of the CI log. The converter still takes 42 to 49 CPU-minutes a corner, so CI is over its budget (open, in the pending list).
    * - S7
      - serious
      - The converter deck stopped with a time step too small in most runs, 0.7 to 2.5 ns after a clock edge.
-     - chgtol at 1e-14: at 1e-13 the truncation-error test ignored every node under about 100 fF, so single steps crossed the comparators' regeneration (design notes).
-     - ``converter`` runs to its end at every corner. The crossings and the duty-cycle runs are outside CI.
+     - chgtol at 1e-14: at 1e-13 the truncation-error test ignored every node under about 100 fF, so single steps crossed the comparators' regeneration (design notes). Step guards (``sim/stepguard.va``) hold the step under 10 ps while a latch or level shifter decides, so the rest of the circuit keeps ngspice's usual trtol.
+     - ``converter`` runs to its end at every corner. The crossings (``make crossings``) and the input and duty-cycle runs (``make inputs``) are outside CI, and the converter has not been run in either yet.
    * - S8
      - moderate
      - Model agreement allows about 11 codes one count apart in 64, and flash kick-back and OTA-A's gain at swing can flip 10 to 14.
@@ -213,7 +213,7 @@ the plan for the corners, the drawn core and the model.
      - moderate
      - BIAS's 10 pF vcn capacitor was one 81 x 81 um MIM, over the kit's 5625 um2.
      - Two 57 x 57 um MIM capacitors.
-     - DRC of the drawn BIAS, and of the core once it is assembled.
+     - DRC of the drawn BIAS and of the core in ``signoff/core12.toml``.
    * - S10
      - moderate
      - The schematics carried no wire loads.

@@ -667,8 +667,13 @@ Open
   capacitance only, so their resistance is in no figure yet.
 * ga2p and ga2n are long. A route along G1, south of OTA-A, would be shorter
   than the one through H0.
-* ``signoff/mosaic_pipe.toml`` still simulates the schematic of core12, and
-  the project has no configuration of kind analog for the core yet.
+* ``signoff/mosaic_pipe.toml`` still simulates the schematic of core12 with
+  its estimated wire loads. ``signoff/core12.toml`` checks the drawn core in
+  CI: DRC, LVS against ``cells/core12.sp`` less its estimated wire loads
+  (``make layout`` writes that netlist to ``build/lvs/core12.sp``), the
+  extraction, and the summing nodes' differential coupling
+  (``scripts/coupling.py``, at most 0.015 fF). Its layout fault exchanges
+  stage 1's summing-node drops at OTA-A's inputs, which LVS must catch.
 
 Checks
 ------

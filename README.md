@@ -120,5 +120,5 @@ which CI prints.
 | `tests/` | unit tests, the back end's bench, the d_cosim smoke deck, and under `tests/cases/` the synthetic decks that test the bench measurements |
 | `sweeps/` | the strobe-delay sweep, the calibration-range run and the crossed corners, outside CI by `make strobe-sweep`, `make calibration-range` and `make crossings` |
 | `layout/` | the Magic script that draws the stage 1-2 core, the script that restores the resistor layers that Magic leaves out, and the picture script for the documents |
-| `doc/` | block ports, design review, design notes, strobe-delay sweep, calibration range, layout |
+| `doc/` | block ports, design review, design notes, baselines, strobe-delay sweep, calibration range, crossed corners, layout |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
