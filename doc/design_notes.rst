@@ -63,7 +63,9 @@ Converter CPU time (open)
    139,000 Newton iterations at about 19 ms each, and 6,754 of the 30,127
    time points were rejected.
    With ``chgtol=1e-14``, which it needs to run to its end (see the next
-   entry), the bench takes 62 to 68 CPU-minutes per corner.
+   entry), the bench took 62 to 68 CPU-minutes per corner, and with the step
+   guards and ``trtol`` 7 it takes 37 to 49 (see "Where the converter's
+   time goes").
 
 Time step too small in the converter
    Some converter runs stopped with "Timestep too small ... cause
@@ -132,7 +134,8 @@ Time step too small in the converter
    (it was there before too). The errors moved by up to 0.3 LSB with the
    tolerance, so ss_cold's 2.91 LSB against its limit of 3 lies within that
    spread.
-   The mended deck has not been run at tt yet.
+   The mended deck was not run at tt on those cells. Its runs on the
+   present cells are in the next entry.
 
    Two things we tried did not help the search. A run paused with ``stop
    when`` and resumed does not repeat the original step history, because
@@ -141,6 +144,116 @@ Time step too small in the converter
    end, which says nothing either way about a stop that moves. We did not
    run the deck without d_cosim, with Sparse instead of KLU or with
    trapezoidal integration after this change.
+
+Where the converter's time goes
+   We profiled 10-cycle slices of the converter deck (the first ten cycles
+   of calibration, as ``make slice`` runs them) from the time points that
+   ``wrdata`` writes and the totals of ``rusage``. At tt the deck took 440
+   accepted time points a cycle, with a quarter of all attempts rejected,
+   3.4 Newton iterations an attempt and 14 ms an iteration, nine tenths of
+   it in the loading of the 1,350 PSP transistors. Nearly all points sit in
+   the 3 ns after each clock edge, at steps of 12 to 15 ps: the clock
+   generator's chain, the phase drivers, the boosters, the level shifters,
+   the DAC logic and the comparators switch there one after the other. The
+   rest of each half cycle runs at the 1 ns step limit, about 40 points a
+   cycle.
+
+   The log gave the cause: "Reducing trtol to 1 for xspice 'A' devices".
+   Once a deck holds an XSPICE device, ngspice sets ``trtol`` to 1 instead
+   of 7 for the whole circuit, so every truncation-error test is seven times
+   tighter than in a purely analog deck. Here the A devices are the bridges
+   and d_cosim, which only compare against a threshold or drive a ramp, so
+   nothing in them needs the tighter test. Each change below was run on
+   the same slice, alone, and is compared by Newton iterations, because the
+   CPU time of one deck moved by up to 20 % with the load of the machine
+   (313 and 372 s for the same run).
+
+   ================================================  =======  ===========  ==================
+   Change to the slice                               Corner   Iterations   Accepted (rejected)
+   ================================================  =======  ===========  ==================
+   none (the deck before this change)                tt       20,163       4,479 (1,518)
+   none                                              ss_hot   20,330       4,417 (1,557)
+   back end replaced by fixed control levels         tt       19,718       4,384 (1,486)
+   bridges ten times slower (100 ps, 1 ns ramps)     tt       20,091       4,458 (1,514)
+   clock edges of 1 ns instead of 100 ps             tt       21,969       4,494 (1,576)
+   XSPICE input limiting off (``convstep=1e3``)      ss_hot   20,283       4,418 (1,564)
+   ``chgtol=1e-13``                                  tt       11,937       2,252 (620)
+   ``trtol`` 7 (``set xtrtol=7``)                    ss_hot   11,445       2,157 (650)
+   ``trtol`` 7, step guards at 20 ps                 ss_hot   12,834       2,755 (586)
+   ``trtol`` 7, guards at 20 ps, 5 ns step limit     ss_hot   12,435       2,548 (591)
+   ``trtol`` 7, guards at 20 ps, ``chgtol=1e-13``    ss_hot   13,452       2,229 (367)
+   ``trtol`` 7, step guards at 10 ps (the deck now)  ss_hot   15,177       3,597 (610)
+   ================================================  =======  ===========  ==================
+
+   The back end, its bridges, the clock's edges with their breakpoints and
+   the limiting of the bridges' inputs cost almost nothing. With 1 ns clock
+   edges the breakpoints cut the step to 100 ps instead of 10 ps, and the
+   slice took 9 % more iterations, as the clock buffer then switches more
+   slowly. A 5 ns step limit saved 3 % but would let d_cosim see an input
+   inside a step longer than its 1.2 ns delay, so the 1 ns limit stays.
+
+   ``trtol`` 7 alone loosens the test on a latch node under 10 fF about as
+   far as ``chgtol=1e-13`` did (an error of 7e-17 C a step against 1e-16 C),
+   and that let steps cross the regeneration and stopped the deck (see the
+   previous entry). The deck therefore bounds the step where a decision is
+   taken and nowhere else. ``sim/stepguard.va`` is a Verilog-A
+   module with no current that asks for steps of at most 10 ps while its
+   pair is deciding: a comparator latch from the moment its strobe is high
+   until its outputs are 0.5 V apart, and a reset-gate level shifter while
+   its two nodes are within 0.5 V. All nineteen latches and eight shifters
+   have one (``tests/test_converter_guards.py`` checks that every guarded
+   node exists inside its cell). The regeneration time constant, from the
+   growth of the stage-2 comparator's outputs from 20 to 200 mV, is 17 ps
+   at tt and 27 ps at ss_hot. A backward-difference step much longer than
+   that cannot follow the growth, and the stops began with such steps. 10 ps keeps
+   the ratio that the deck at ``trtol`` 1 had at tt (13 ps steps) at a
+   corner up to a third faster than tt. We have not measured the time
+   constant at ff_cold. The guards are active for about 1 ns a cycle and
+   give back two fifths of the iterations that ``trtol`` 7 saves.
+
+   The back end now also writes ``codes.log``, the sum that DOUT of every
+   sample is taken from, calibration included, so slices can be compared
+   before any valid output. ``make slice CORNER=ss_hot RELTOL=1e-4`` with
+   ``make slice-compare`` ran the slice at a reltol ten times tighter (25,818
+   iterations): its three codes (samples 0 to 2, at 355 to 455 ns) are the
+   same as at ``reltol=1e-3``.
+
+   The converter bench (``signoff sim signoff/mosaic_pipe.toml converter
+   --corner CORNER``) with this deck, against the deck before it (``trtol``
+   1, no guards) on the same cells, gave:
+
+   ========  ==========  =========  =======  =======  ========  =======  ==================  =======
+   Corner    Deck        error_lsb  rms_lsb  sndr_db  power_mw  CPU-min  Points (rejected)   Newton
+   ========  ==========  =========  =======  =======  ========  =======  ==================  =======
+   tt        this        1.85       0.346    59.4     1.167     42.1     39,072 (5,982)      147,370
+   tt        before      2.40       0.451    57.1     1.168     65.7     66,338 (16,978)     223,873
+   ss_hot    this        2.40       0.448    57.0     1.054     49.4     46,059 (6,920)      166,933
+   ss_hot    before      2.25       0.427    57.5     1.055     66.7     66,515 (17,650)     226,610
+   ss_cold   this        2.62       0.473    56.7     0.852     46.6     47,861 (7,573)      180,146
+   ss_cold   before      2.86       0.561    55.2     0.853     67.7     70,235 (18,722)     243,925
+   ff_cold   this        2.28       0.461    56.9     1.300     36.6     35,787 (6,281)      136,952
+   ff_cold   before      FFCOLD_BEFORE
+   ========  ==========  =========  =======  =======  ========  =======  ==================  =======
+
+   Every run went to its end, and none of them shows a step collapse of the
+   kind in the previous entry (a step 50 times shorter than the three before
+   it, away from a clock edge). CPU-minutes are user time on a machine
+   shared with other runs.
+
+   The deck is about a third faster, still about twice the 20 CPU-minutes a
+   corner that CI can afford, and its figures do not stay within 0.05 LSB of
+   the deck before it. The difference comes from the calibration. Each
+   forced level is the sum of four conversions at zero input, whose last
+   residues sit at the flash thresholds, so one flash decision that flips
+   moves a sum by 4 quarter counts and a step weight by 1. At tt four of the
+   24 forced conversions came out one flash step further from zero with this
+   deck (weights 806/807 and 436/436 against 805/806 and 435/435), and 56
+   of the 64 record codes moved, most by 1 to 3 DOUT counts (a quarter of
+   an LSB each) and five by 4 to 6. Reading the
+   record of one run with the sampling instants of the other moves
+   error_lsb by less than 0.003 LSB, so the difference is in the codes and
+   not in the measurement. We have not shown which of the two decks is
+   nearer the converged answer. TIGHT_RESULT
 
 Converter error at typical, four attempts
    The ``converter`` bench at tt (9.0625 MHz, -1 dBFS, 64 samples after

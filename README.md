@@ -29,8 +29,8 @@ ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Converter error, best-fit gain and offset, 9.0625 MHz at -1 dBFS (converter_typical, converter) | at most 3 LSB | 1.94 | 2.35 | 2.91 | 2.11 | `converter` |
-| Analog power, VDDA and references (analog_power) | at most 2 mW | 0.96 | 0.88 | 0.73 | 1.10 | `converter` |
+| Converter error, best-fit gain and offset, 9.0625 MHz at -1 dBFS (converter_typical, converter) | at most 3 LSB | 1.85 | 2.40 | 2.62 | 2.28 | `converter` |
+| Analog power, VDDA and references (analog_power) | at most 2 mW | 1.17 | 1.05 | 0.85 | 1.30 | `converter` |
 | OTA DC gain, least of OTA-A to -D, pair a / b (ota_gain_a, ota_gain_b) | at least 54 dB | 61.5 | 57.4 | 62.2 | 63.4 | `ota_ac` |
 | OTA-A gain at +-0.2 V of swing per side (plan, no row) | 48 dB | 59.6 | 48.3 | 59.4 | 62.7 | `ota_ac` |
 | MDAC loop phase margin, least of all (ota_phase_margin) | at least 60 deg | 83.7 | 84.2 | 85.5 | 82.9 | `ota_ac` |
