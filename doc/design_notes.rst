@@ -232,7 +232,6 @@ Where the converter's time goes
    ss_cold   this        2.62       0.473    56.7     0.852     46.6     47,861 (7,573)      180,146
    ss_cold   before      2.86       0.561    55.2     0.853     67.7     70,235 (18,722)     243,925
    ff_cold   this        2.28       0.461    56.9     1.300     36.6     35,787 (6,281)      136,952
-   ff_cold   before      FFCOLD_BEFORE
    ========  ==========  =========  =======  =======  ========  =======  ==================  =======
 
    Every run went to its end, and none of them shows a step collapse of the
@@ -253,7 +252,8 @@ Where the converter's time goes
    record of one run with the sampling instants of the other moves
    error_lsb by less than 0.003 LSB, so the difference is in the codes and
    not in the measurement. We have not shown which of the two decks is
-   nearer the converged answer. TIGHT_RESULT
+   nearer the converged answer, and the deck before it was not run at
+   ff_cold on these cells.
 
 Converter error at typical, four attempts
    The ``converter`` bench at tt (9.0625 MHz, -1 dBFS, 64 samples after
