@@ -204,11 +204,12 @@ Where the converter's time goes
    have one (``tests/test_converter_guards.py`` checks that every guarded
    node exists inside its cell). The regeneration time constant, from the
    growth of the stage-2 comparator's outputs from 20 to 200 mV, is 17 ps
-   at tt and 27 ps at ss_hot. A backward-difference step much longer than
-   that cannot follow the growth, and the stops began with such steps. 10 ps keeps
-   the ratio that the deck at ``trtol`` 1 had at tt (13 ps steps) at a
-   corner up to a third faster than tt. We have not measured the time
-   constant at ff_cold. The guards are active for about 1 ns a cycle and
+   at tt, 27 ps at ss_hot and 12 to 13 ps at ff_cold (a slice of this deck).
+   A backward-difference step much longer than that cannot follow the
+   growth, and the stops began with such steps. At ff_cold the guard's
+   10 ps is 0.8 of the time constant, about the ratio that the deck at
+   ``trtol`` 1 kept at tt (13 ps steps), and every step of that slice's
+   decisions was 10 ps. The guards are active for about 1 ns a cycle and
    give back two fifths of the iterations that ``trtol`` 7 saves.
 
    The back end now also writes ``codes.log``, the sum that DOUT of every
