@@ -15,7 +15,8 @@
 //
 // codes.log has the weighted sum that DOUT of sample N is taken from, in
 // quarter counts, for every sample, calibration included:
-//   code N T_NS SUM        T_NS is the time of edge N + LATENCY
+//   code N T_NS SUM        T_NS is the time of edge N + LATENCY - 1, which
+//                          registers the sum
 
 module backend_cosim (
   input  wire [24:0] digital_in,
@@ -91,8 +92,8 @@ module backend_cosim (
     if (!rst_pin_n) begin
       code_edges = 0;
     end else begin
-      if (code_edges >= u_backend.LATENCY) begin
-        $fdisplay(code_file, "code %0d %0.3f %0d", code_edges - u_backend.LATENCY, $realtime, u_backend.code_next);
+      if (code_edges >= u_backend.LATENCY - 1) begin
+        $fdisplay(code_file, "code %0d %0.3f %0d", code_edges - u_backend.LATENCY + 1, $realtime, u_backend.code_next);
         $fflush(code_file);
       end
       code_edges++;
