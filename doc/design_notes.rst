@@ -65,7 +65,8 @@ Converter CPU time (open)
    With ``chgtol=1e-14``, which it needs to run to its end (see the next
    entry), the bench took 62 to 68 CPU-minutes per corner, and with the step
    guards and ``trtol`` 7 it takes 37 to 49 (see "Where the converter's
-   time goes").
+   time goes"). CI can afford 20 CPU-minutes a corner for it, so the item
+   stays open.
 
 Time step too small in the converter
    Some converter runs stopped with "Timestep too small ... cause
