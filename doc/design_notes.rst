@@ -152,8 +152,8 @@ Where the converter's time goes
    ``wrdata`` writes and the totals of ``rusage``. At tt the deck took 440
    accepted time points a cycle, with a quarter of all attempts rejected,
    3.4 Newton iterations an attempt and 14 ms an iteration, nine tenths of
-   it in the loading of the 1,350 PSP transistors. Nearly all points sit in
-   the 3 ns after each clock edge, at steps of 12 to 15 ps: the clock
+   it in the loading of the 1,350 PSP transistors. Five sixths of the points
+   sit in the 3 ns after each clock edge, at steps of 12 to 15 ps: the clock
    generator's chain, the phase drivers, the boosters, the level shifters,
    the DAC logic and the comparators switch there one after the other. The
    rest of each half cycle runs at the 1 ns step limit, about 40 points a
@@ -166,8 +166,8 @@ Where the converter's time goes
    and d_cosim, which only compare against a threshold or drive a ramp, so
    nothing in them needs the tighter test. Each change below was run on
    the same slice, alone, and is compared by Newton iterations, because the
-   CPU time of one deck moved by up to 20 % with the load of the machine
-   (313 and 372 s for the same run).
+   CPU time moved by up to 20 % with the load of the machine (312 and 372
+   CPU-seconds for two runs of the same iteration count).
 
    ================================================  =======  ===========  ==================
    Change to the slice                               Corner   Iterations   Accepted (rejected)
@@ -215,10 +215,13 @@ Where the converter's time goes
 
    The back end now also writes ``codes.log``, the sum that DOUT of every
    sample is taken from, calibration included, so slices can be compared
-   before any valid output. ``make slice CORNER=ss_hot RELTOL=1e-4`` with
-   ``make slice-compare`` ran the slice at a reltol ten times tighter (25,818
-   iterations): its three codes (samples 0 to 2, at 355 to 455 ns) are the
-   same as at ``reltol=1e-3``.
+   before any valid output. ``make slice CORNER=ff_cold RELTOL=1e-4`` with
+   ``make slice-compare CORNER=ff_cold RELTOL=1e-4`` ran the slice at a
+   reltol ten times tighter (23,568 iterations against 12,248). Three of its
+   four codes moved by one flash step, 1.16 LSB: sample 0, still in the
+   start-up from the initial conditions, and samples 1 and 2, forced
+   conversions at zero input whose sums swapped between -2 and +2 quarter
+   counts. SLICE_SSHOT
 
    The converter bench (``signoff sim signoff/mosaic_pipe.toml converter
    --corner CORNER``) with this deck, against the deck before it (``trtol``
@@ -254,8 +257,12 @@ Where the converter's time goes
    record of one run with the sampling instants of the other moves
    error_lsb by less than 0.003 LSB, so the difference is in the codes and
    not in the measurement. We have not shown which of the two decks is
-   nearer the converged answer, and the deck before it was not run at
-   ff_cold on these cells.
+   nearer the converged answer. The slices above show that even a tighter
+   reltol moves such codes by a flash step. The deck before was also
+   started at ff_cold, and this deck at ``trtol`` 1 (guards only, which
+   loosen nothing) at tt, to see how far the figures move with a change
+   that loosens nothing. Both runs were stopped from outside after about 45
+   CPU-minutes, before their end, and gave no figures.
 
 Converter error at typical, four attempts
    The ``converter`` bench at tt (9.0625 MHz, -1 dBFS, 64 samples after
