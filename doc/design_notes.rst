@@ -215,13 +215,15 @@ Where the converter's time goes
 
    The back end now also writes ``codes.log``, the sum that DOUT of every
    sample is taken from, calibration included, so slices can be compared
-   before any valid output. ``make slice CORNER=ff_cold RELTOL=1e-4`` with
-   ``make slice-compare CORNER=ff_cold RELTOL=1e-4`` ran the slice at a
-   reltol ten times tighter (23,568 iterations against 12,248). Three of its
-   four codes moved by one flash step, 1.16 LSB: sample 0, still in the
-   start-up from the initial conditions, and samples 1 and 2, forced
-   conversions at zero input whose sums swapped between -2 and +2 quarter
-   counts. SLICE_SSHOT
+   before any valid output. ``make slice CORNER=X RELTOL=1e-4`` with
+   ``make slice-compare CORNER=X RELTOL=1e-4`` ran the slice at a reltol ten
+   times tighter at three corners. At tt and ss_hot its four codes are the
+   same as at ``reltol=1e-3`` (23,275 and 25,818 iterations against 13,375
+   and 15,177). At ff_cold (23,568 against 12,248) three of the four moved
+   by one flash step, 1.16 LSB: sample 0, still in the start-up from the
+   initial conditions, and samples 1 and 2, forced conversions at zero input
+   whose sums swapped between -2 and +2 quarter counts. ``slice_compare.py``
+   fails on that (its limit is a quarter LSB), and the miss stands.
 
    The converter bench (``signoff sim signoff/mosaic_pipe.toml converter
    --corner CORNER``) with this deck, against the deck before it (``trtol``
@@ -246,21 +248,24 @@ Where the converter's time goes
 
    The deck is about a third faster, still about twice the 20 CPU-minutes a
    corner that CI can afford, and its figures do not stay within 0.05 LSB of
-   the deck before it. The difference comes from the calibration. Each
-   forced level is the sum of four conversions at zero input, whose last
-   residues sit at the flash thresholds, so one flash decision that flips
-   moves a sum by 4 quarter counts and a step weight by 1. At tt four of the
-   24 forced conversions came out one flash step further from zero with this
-   deck (weights 806/807 and 436/436 against 805/806 and 435/435), and 56
-   of the 64 record codes moved, most by 1 to 3 DOUT counts (a quarter of
-   an LSB each) and five by 4 to 6. Reading the
-   record of one run with the sampling instants of the other moves
-   error_lsb by less than 0.003 LSB, so the difference is in the codes and
-   not in the measurement. We have not shown which of the two decks is
-   nearer the converged answer. The slices above show that even a tighter
-   reltol moves such codes by a flash step. The deck before was also
-   started at ff_cold, and this deck at ``trtol`` 1 (guards only, which
-   loosen nothing) at tt, to see how far the figures move with a change
+   the deck before it: error_lsb moved by -0.55, +0.15 and -0.23 LSB and
+   rms_lsb by -0.105, +0.021 and -0.088 LSB at tt, ss_hot and ss_cold. The
+   difference comes from the calibration. Each forced level is the sum of
+   four conversions at zero input, whose last residues sit at the flash
+   thresholds, so one flash decision that flips moves a sum by 4 quarter
+   counts and a step weight by 1. At tt four of the 24 forced conversions
+   came out one flash step further from zero with this deck (weights
+   806/807 and 436/436 against 805/806 and 435/435), and 56 of the 64
+   record codes moved, most by 1 to 3 DOUT counts (a quarter of an LSB
+   each) and five by 4 to 6. Reading the record of one run with the
+   sampling instants of the other moves error_lsb by less than 0.003 LSB,
+   so the difference is in the codes and not in the measurement.
+
+   We have not shown which of the two decks is nearer the converged answer.
+   The slices above show that a tighter reltol alone moves such codes by a
+   flash step. The deck before was also started at ff_cold, for the
+   comparison there, and this deck at ``trtol`` 1 (the guards alone, which
+   only shorten steps) at tt, to see how far the figures move with a change
    that loosens nothing. Both runs were stopped from outside after about 45
    CPU-minutes, before their end, and gave no figures.
 
