@@ -26,7 +26,7 @@ design as of this page, schematic with the estimated wire loads).
 Corner     Samples  Worst inside_mv      Mean inside_mv        Stage 3 input, mV
 =========  =======  ===================  ====================  ====================
 ss_cold    30       44.0 (sample 16)     55.3                  -354.3 to 356.0
-ff_cold    FF_N     FF_WORST             FF_MEAN               FF_RANGE
+ff_cold    24       44.7 (sample 16)     54.9                  -355.3 to 355.3
 =========  =======  ===================  ====================  ====================
 
 The ff_cold run was stopped after sample 24 to free the machine, so samples

@@ -308,11 +308,13 @@ Error that grew with the input slope
    capacitor voltage against the slope while tracking, and takes the
    sample at the crossing minus that delay (``aperture_ps``).
 
-Record error at 0.45 LSB RMS (open)
+Record error above 0.30 LSB RMS (open)
    The noiseless 64-sample record must stay within about 0.30 LSB RMS for
-   the SNDR row, and at tt it gives 0.45 LSB RMS (57.1 dB, 2.40 LSB worst,
-   chgtol 1e-14 deck). We located it stage by stage in one tt run that saved
-   every OTA output and the clock phases. At each amplification phase's end
+   the SNDR row. The step-guarded deck gives 0.35 LSB RMS at tt (59.4 dB) and
+   0.45 to 0.47 at the other corners, and the chgtol 1e-14 deck before it
+   0.45 at tt (57.1 dB, 2.40 LSB worst). We located the error stage by stage
+   in one tt run of the earlier deck that saved every OTA output and the
+   clock phases. At each amplification phase's end
    we fitted each stage's residue as gain x input + step x D + offset, with
    stage 1's input taken 60 ps before p1e falls, where the fit is best.
 
