@@ -457,6 +457,18 @@ Drawn wiring against the estimated wire loads (open)
    whole core against a boot capacitor of about 385 fF, come first. The
    benches keep the estimates until then.
 
+ota_ac without a value at ss_cold (open)
+   After vcn's 10 pF capacitor was split into two MIM instances, the ota_ac
+   deck stopped giving figures at ss_cold. Its operating points at +-0.2 V
+   of output swing each start from zero, fail gmin and source stepping and
+   fall back to a transient operating point, which lands on a wrong state
+   (a negative gain at the low point, 25 mV of offset through pair b), and
+   the dB of a negative gain voids the run. The deck and the OTA are
+   unchanged and gave figures at ss_cold before, so the convergence is
+   fragile rather than the circuit wrong. One instance with m = 2 did not
+   converge either. Starting each swing point from the nominal operating
+   point is the next step.
+
 Late start-up of vcn at ss_hot
    With vcn as the booster supply, its replica branch first took its
    current from a PMOS source with only about VDDA - 0.85 V across it. On

@@ -33,41 +33,54 @@ not made yet in `signoff/pending`.
 
 ## Results
 
-The figures below are schematic simulations of the whole transistor-level
-circuit or of its blocks, each made by `signoff sim signoff/mosaic_pipe.toml
-BENCH --corner CORNER` (the bench is named in the last column). The stage 1-2
-core is drawn, but no row simulates its extraction yet, so no figure is from
-layout, and the real-number model is not written yet, so no figure is from
-the model. Corners: tt (1.2 V, 27 C),
+Each figure below comes from `signoff sim signoff/mosaic_pipe.toml BENCH
+--corner CORNER` (the bench is named in the last column) or from
+`signoff/core12.toml`, and the Source column says whether it simulates the
+schematic (with estimated wire loads) or reads the drawn core's extraction.
+No bench simulates the extracted core yet, and the real-number model is not
+written yet, so no figure is from the model. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
+The converter figures are from the step-guarded deck's four runs, the OTA
+and BIAS figures from the CI run of this revision, and the settle and memory
+figures from the runs of the present OTA with the earlier settle and memory
+decks.
 
-| Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Converter error, best-fit gain and offset, 9.0625 MHz at -1 dBFS (converter_typical, converter) | at most 3 LSB | 1.85 | 2.40 | 2.62 | 2.28 | `converter` |
-| Analog power, VDDA and references (analog_power) | at most 2 mW | 1.17 | 1.05 | 0.85 | 1.30 | `converter` |
-| OTA DC gain, least of OTA-A to -D, pair a / b (ota_gain_a, ota_gain_b) | at least 54 dB | 61.5 | 57.4 | 62.2 | 63.4 | `ota_ac` |
-| OTA-A gain at +-0.2 V of swing per side (plan, no row) | 48 dB | 59.6 | 48.3 | 59.4 | 62.7 | `ota_ac` |
-| MDAC loop phase margin, least of all (ota_phase_margin) | at least 60 deg | 83.7 | 84.2 | 85.5 | 82.9 | `ota_ac` |
-| CMFB loop phase margin, least of all (ota_cm_phase_margin) | at least 45 deg | 91.4 | 91.0 | 87.1 | 91.7 | `ota_ac` |
-| Booster loop phase margin, least of all, differential and common mode (ota_booster_phase_margin) | at least 45 deg | 87.7 | 89.3 | 88.3 | 87.0 | `ota_ac` |
-| Booster crossover over MDAC loop crossover, least of all (ota_booster_above_loop) | at least 1 | **0.99** | 1.01 | **0.84** | **0.99** | `ota_ac` |
-| Unboosted second pole over booster crossover, least of all (ota_booster_below_pole) | at least 1 | 11.7 | 12.2 | 13.4 | 11.0 | `ota_ac` |
-| vcn buffer loop phase margin (vcn_buffer_phase_margin) | at least 45 deg | 95.8 | 99.6 | 95.5 | 95.0 | `ota_ac` |
-| OTA-A offset, 3 sigma of 30 seeds, pair a / b (ota_a_offset_pair_a, ota_a_offset_pair_b) | within +-4 mV | **4.12** / -3.51 | | | | `ota_offset` |
-| BIAS start-up, worst of 1 and 100 us ramps (bias_startup) | at most 2 us | 0.18 | 0.45 | 0.86 | 0.23 | `bias_startup` |
-| Stage-1 settling error in 22 ns (settling) | at most 0.25 mV | 0.19 | 0.10 | 0.039 | **0.28** | `settle` |
-| Stage-2 memory of the previous residue (memory) | at most 0.25 mV | 0.021 | 0.18 | **0.37** | 0.011 | `memory` |
-| Power-up, 66th CLK edge after reset at the end of a 1 us ramp: OTA-A's outputs from VCM, stage 1 and 2 summing nodes from VCMI at the end of their reset, largest (power_up_ready) | at most 15 mV | 0.17 | 4.1 | 7.7 | 4.5 | `power_up` |
-| Comparator offset, 3 sigma of 30 seeds (comparator_offset) | within +-60 mV | 41.5 | 44.7 | 42.4 | 39.8 | `comparator` |
-| Back-end self-check failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | | `logic` (Icarus) |
+| Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Converter error, best-fit gain and offset, 9.0625 MHz at -1 dBFS (converter_typical, converter) | at most 3 LSB | 1.85 | 2.40 | 2.62 | 2.28 | schematic | `converter` |
+| Record RMS error, noiseless (plan, no row) | 0.30 LSB | **0.346** | **0.448** | **0.473** | **0.461** | schematic | `converter` |
+| Record SNDR, noiseless, sine fit (plan, no row) | | 59.4 | 57.0 | 56.7 | 56.9 | schematic | `converter` |
+| Converter CPU time (plan, no row) | 20 min | **42.1** | **49.4** | **46.6** | **36.6** | schematic | `converter` |
+| Analog power, VDDA and references (analog_power) | at most 2 mW | 1.17 | 1.05 | 0.85 | 1.30 | schematic | `converter` |
+| OTA DC gain, least of OTA-A to -D, pair a / b (ota_gain_a, ota_gain_b) | at least 54 dB | 60.9 | 55.5 | **no value** | 64.0 | schematic | `ota_ac` |
+| OTA gain at +-0.2 V of swing per side, least of OTA-A to -D (plan, no row) | 48 dB | 59.3 | 48.1 | **no value** | 63.2 | schematic | `ota_ac` |
+| MDAC loop phase margin, least of all (ota_phase_margin) | at least 60 deg | 81.7 | 81.9 | **no value** | 81.3 | schematic | `ota_ac` |
+| CMFB loop phase margin, least of all (ota_cm_phase_margin) | at least 45 deg | 91.2 | 90.8 | **no value** | 91.6 | schematic | `ota_ac` |
+| Booster loop phase margin, least of all (ota_booster_phase_margin) | at least 45 deg | 82.0 | 84.4 | **no value** | 81.0 | schematic | `ota_ac` |
+| Booster crossover over MDAC loop crossover, least of all (ota_booster_above_loop) | at least 1 | 1.34 | 1.42 | **no value** | 1.27 | schematic | `ota_ac` |
+| Unboosted second pole over booster crossover, least of all (ota_booster_below_pole) | at least 1 | 7.35 | 7.70 | **no value** | 7.13 | schematic | `ota_ac` |
+| vcn buffer loop phase margin (vcn_buffer_phase_margin) | at least 45 deg | 88.5 | 90.6 | **no value** | 86.4 | schematic | `ota_ac` |
+| OTA-A offset, 3 sigma of 30 seeds, pair a / b (ota_a_offset_pair_a, ota_a_offset_pair_b) | within +-4 mV | **-4.25** / 3.51 | | | | schematic | `ota_offset` |
+| BIAS start-up, worst of 1 and 100 us ramps (bias_startup) | at most 2 us | 0.18 | 0.47 | 0.85 | 0.23 | schematic | `bias_startup` |
+| Stage-1 settling error in 22 ns (settling) | at most 0.25 mV | 0.039 | **0.308** | 0.075 | 0.008 | schematic | `settle` |
+| Stage-2 memory of the previous residue (memory) | at most 0.25 mV | 0.025 | 0.130 | 0.197 | 0.031 | schematic | `memory` |
+| Power-up, 66th CLK edge after reset at the end of a 1 us ramp: OTA-A's outputs from VCM, stage 1 and 2 summing nodes from VCMI at the end of their reset, largest (power_up_ready) | at most 15 mV | 0.17 | 4.1 | 7.7 | 4.5 | schematic | `power_up` |
+| Comparator offset, 3 sigma of 30 seeds (comparator_offset) | within +-60 mV | 41.5 | 44.7 | 42.4 | 39.8 | schematic | `comparator` |
+| Stage 1 summing nodes' differential coupling to residue-carrying nets (summing_node_coupling) | at most 0.015 fF | 0 | | | | layout | `coupling` (core12) |
+| Back-end self-check failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | | RTL | `logic` (Icarus) |
 
-Bold figures miss their limit. The power-up figure is the output common mode
+Bold figures miss their limit or budget. The power-up figure is the output common mode
 that OTA-A's CMFB holds in steady operation: in that run VCMI, VPUMP and stage
 1's summing nodes while amplifying moved by less than 0.01 mV over the last 10
 cycles before the edge. The comparator and OTA-A offset figures are
-the worst side of mean +- 3 sigma. The converter record also prints the step
-weights that calibration measured beside the nominal ones (stage 1: 804 and
-804 quarter counts against 815; stage 2: 434 and 435 against 439, at tt).
+the worst side of mean +- 3 sigma. At ss_cold the ota_ac run gives no value
+(design notes, "ota_ac without a value at ss_cold"). The coupling comes from a capacitance-only
+extraction, which no corner changes. The drawn core's wiring is several times
+the estimated wire loads (Design notes, "Drawn wiring against the estimated
+wire loads"), so the schematic figures of settle, memory and the
+converter are optimistic until the benches run on the extraction. The crossed
+corners and the calibration range have documents of their own (Crossed
+corners, Calibration range).
 
 Rows that are missed, and every part not built yet, are listed with their
 reasons in `signoff/pending`.
