@@ -6,13 +6,27 @@
 xrsp xp gr vcmi vssa sg13_lv_nmos w={wrs} l=0.13u  $ wrs, gate lifted to VPUMP, so Vgs is VDDA at VCMI
 xrsn xn gr vcmi vssa sg13_lv_nmos w={wrs} l=0.13u
 
-* reset gate level shifter to VPUMP, cascoded so no device sees more than VDDA
-xmlsip peb pe vdda vdda sg13_lv_pmos w=1u l=0.13u  $ 1/0.5 um, only feeds one pull-down
-xmlsin peb pe vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-xmlspa gr grb vpump vpump sg13_lv_pmos w=0.4u l=0.3u  $ 0.4/0.3 um, weak, so the cascoded 2 um pull-down wins
-xmlspb grb gr vpump vpump sg13_lv_pmos w=0.4u l=0.3u
+* reset gate level shifter to VPUMP
+* The cross pair switches its inner nodes ha and hb between about VCMI and
+* VPUMP, behind PMOS cascodes with their gates on VCMI, and the NMOS cascodes
+* keep VPUMP off the pull-downs. Between edges no device carries more than
+* VDDA. While an output rises, its PMOS cascode briefly carries more from
+* drain to source, until the output catches up with its inner node.
+xmlsip peb pe vdda vdda sg13_lv_pmos w=2u l=0.13u  $ 2/1 um, also drives the hb kick
+xmlsin peb pe vssa vssa sg13_lv_nmos w=1u l=0.13u
+xmlskp pek peb vdda vdda sg13_lv_pmos w=1u l=0.13u  $ 1/0.5 um, ha kick driver, keeps that load off pe
+xmlskn pek peb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+xmlspa ha hb vpump vpump sg13_lv_pmos w=1u l=0.13u  $ 1 um, pulls gr to VPUMP in about 1 ns
+xmlspb hb ha vpump vpump sg13_lv_pmos w=1u l=0.13u
+xmlcpa gr vcmi ha vpump sg13_lv_pmos w=4u l=0.13u  $ 4 um, gate on VCMI, so Vgs is at most VDDA; wide, so gr follows ha
+xmlcpb grb vcmi hb vpump sg13_lv_pmos w=4u l=0.13u
+* An inner node only falls to VCMI + |Vtp| through its cascode, which leaves
+* the cross pair almost no gate drive at 1.08 V and ss. Each inner node is
+* kicked down by about 0.7 VDDA as its output falls.
+xmlka ha pek cap_cmim w=3.1u l=3.1u  $ about 15 fF, twice the inner node
+xmlkb hb peb cap_cmim w=3.1u l=3.1u
 xmlsca gr vdda gra vssa sg13_lv_nmos w=2u l=0.13u  $ 2 um, gate at VDDA, keeps VPUMP off the pull-down
-xmlsna gra peb vssa vssa sg13_lv_nmos w=2u l=0.13u  $ 2 um, gr falls 70 ps after p1e at tt
+xmlsna gra peb vssa vssa sg13_lv_nmos w=2u l=0.13u  $ 2 um, gr falls 0.14 ns after p1e at tt, 0.21 ns ahead of p1
 xmlscb grb vdda grbb vssa sg13_lv_nmos w=2u l=0.13u
 xmlsnb grbb pe vssa vssa sg13_lv_nmos w=2u l=0.13u
 
