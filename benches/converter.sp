@@ -106,14 +106,14 @@ nguard8l xdut.xs78.xcel.outp xdut.xs78.xcel.outn xdut.ste guard_latch
 nguardf1 xdut.xflash.xcmp1.outp xdut.xflash.xcmp1.outn xdut.sto guard_latch
 nguardf2 xdut.xflash.xcmp2.outp xdut.xflash.xcmp2.outn xdut.sto guard_latch
 nguardf3 xdut.xflash.xcmp3.outp xdut.xflash.xcmp3.outn xdut.sto guard_latch
-nguardr1 xdut.xfront.xcore.xmdac1.xref.gr xdut.xfront.xcore.xmdac1.xref.grb vdda guard_shift
-nguardr2 xdut.xfront.xcore.xmdac2.xref.gr xdut.xfront.xcore.xmdac2.xref.grb vdda guard_shift
-nguardr3 xdut.xfront.xs34.xmdac3.xref.gr xdut.xfront.xs34.xmdac3.xref.grb vdda guard_shift
-nguardr4 xdut.xfront.xs34.xmdac4.xref.gr xdut.xfront.xs34.xmdac4.xref.grb vdda guard_shift
-nguardr5 xdut.xs56.xmdaco.xref.gr xdut.xs56.xmdaco.xref.grb vdda guard_shift
-nguardr6 xdut.xs56.xmdace.xref.gr xdut.xs56.xmdace.xref.grb vdda guard_shift
-nguardr7 xdut.xs78.xmdaco.xref.gr xdut.xs78.xmdaco.xref.grb vdda guard_shift
-nguardr8 xdut.xs78.xmdace.xref.gr xdut.xs78.xmdace.xref.grb vdda guard_shift
+nguardr1 xdut.xfront.xcore.xmdac1.xref.u xdut.xfront.xcore.xmdac1.xref.ub vdda guard_shift
+nguardr2 xdut.xfront.xcore.xmdac2.xref.u xdut.xfront.xcore.xmdac2.xref.ub vdda guard_shift
+nguardr3 xdut.xfront.xs34.xmdac3.xref.u xdut.xfront.xs34.xmdac3.xref.ub vdda guard_shift
+nguardr4 xdut.xfront.xs34.xmdac4.xref.u xdut.xfront.xs34.xmdac4.xref.ub vdda guard_shift
+nguardr5 xdut.xs56.xmdaco.xref.u xdut.xs56.xmdaco.xref.ub vdda guard_shift
+nguardr6 xdut.xs56.xmdace.xref.u xdut.xs56.xmdace.xref.ub vdda guard_shift
+nguardr7 xdut.xs78.xmdaco.xref.u xdut.xs78.xmdaco.xref.ub vdda guard_shift
+nguardr8 xdut.xs78.xmdace.xref.u xdut.xs78.xmdace.xref.ub vdda guard_shift
 
 * Charge tolerance at 1e-14, as at 1e-13 the truncation-error test let steps of
 * 60 to 110 ps cross the regeneration even at trtol 1. The trapezoidal method

@@ -7,28 +7,32 @@ xrsp xp gr vcmi vssa sg13_lv_nmos w={wrs} l=0.13u  $ wrs, gate lifted to VPUMP, 
 xrsn xn gr vcmi vssa sg13_lv_nmos w={wrs} l=0.13u
 
 * reset gate level shifter to VPUMP
-* The cross pair switches its inner nodes ha and hb between about VCMI and
-* VPUMP, behind PMOS cascodes with their gates on VCMI, and the NMOS cascodes
-* keep VPUMP off the pull-downs. Between edges no device carries more than
-* VDDA. While an output rises, its PMOS cascode briefly carries more from
-* drain to source, until the output catches up with its inner node.
-xmlsip peb pe vdda vdda sg13_lv_pmos w=2u l=0.13u  $ 2/1 um, also drives the hb kick
+* The latch u, ub is driven by its two capacitors and switches between about
+* VPUMP - 0.8 VDDA and VPUMP. Its PMOS restore the high side. The
+* pull-up drives gr through a PMOS cascode with its gate on VCMI, and the NMOS
+* cascode keeps VPUMP off the pull-down. Between edges no device carries more
+* than VDDA. While gr rises, the cascode briefly carries more from drain to
+* source, until gr catches up with ha.
+xmlsip peb pe vdda vdda sg13_lv_pmos w=2u l=0.13u  $ 2/1 um, drives the pull-down and the ub capacitor
 xmlsin peb pe vssa vssa sg13_lv_nmos w=1u l=0.13u
-xmlskp pek peb vdda vdda sg13_lv_pmos w=1u l=0.13u  $ 1/0.5 um, ha kick driver, keeps that load off pe
+xmlskp pek peb vdda vdda sg13_lv_pmos w=1u l=0.13u  $ 1/0.5 um, drives the u capacitor only
 xmlskn pek peb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-xmlspa ha hb vpump vpump sg13_lv_pmos w=1u l=0.13u  $ 1 um, pulls gr to VPUMP in about 1 ns
-xmlspb hb ha vpump vpump sg13_lv_pmos w=1u l=0.13u
-xmlcpa gr vcmi ha vpump sg13_lv_pmos w=4u l=0.13u  $ 4 um, gate on VCMI, so Vgs is at most VDDA; wide, so gr follows ha
-xmlcpb grb vcmi hb vpump sg13_lv_pmos w=4u l=0.13u
-* An inner node only falls to VCMI + |Vtp| through its cascode, which leaves
-* the cross pair almost no gate drive at 1.08 V and ss. Each inner node is
-* kicked down by about 0.7 VDDA as its output falls.
-xmlka ha pek cap_cmim w=3.1u l=3.1u  $ about 15 fF, twice the inner node
-xmlkb hb peb cap_cmim w=3.1u l=3.1u
+xmlku u pek cap_cmim w=4u l=4u  $ about 25 fF, three times the latch node with its wiring
+xmlkub ub peb cap_cmim w=4u l=4u
+xmlspa u ub vpump vpump sg13_lv_pmos w=0.5u l=0.3u  $ long and narrow, so the low side leaks little in a half period
+xmlspb ub u vpump vpump sg13_lv_pmos w=0.5u l=0.3u
+* A latch node pushed far below its low level would stay there, because its
+* partner then holds its restoring PMOS off, and the pull-up would fight the
+* pull-down. These clamps hold each node above VDDA - Vtn, so any state
+* recovers within one cycle and the latch PMOS see at most VCMI + Vtn. They
+* draw from VPUMP, because the next rising kick returns what they gave to
+* VPUMP, and clamps on VDDA pumped VPUMP 0.1 V high at ff_cold.
+xmlsdu vpump vdda u vssa sg13_lv_nmos w=0.5u l=0.13u
+xmlsdub vpump vdda ub vssa sg13_lv_nmos w=0.5u l=0.13u
+xmlsup ha ub vpump vpump sg13_lv_pmos w=0.7u l=0.13u  $ 0.7 um; a stronger pull-up lifts gr before the summing nodes settle and takes the reset switches past 1.6 V gate to drain at ff_cold
+xmlscp gr vcmi ha vpump sg13_lv_pmos w=4u l=0.13u  $ 4 um, gate on VCMI, so Vgs is at most VDDA; wide, so gr follows ha
 xmlsca gr vdda gra vssa sg13_lv_nmos w=2u l=0.13u  $ 2 um, gate at VDDA, keeps VPUMP off the pull-down
-xmlsna gra peb vssa vssa sg13_lv_nmos w=2u l=0.13u  $ 2 um, gr falls 0.14 ns after p1e at tt, 0.21 ns ahead of p1
-xmlscb grb vdda grbb vssa sg13_lv_nmos w=2u l=0.13u
-xmlsnb grbb pe vssa vssa sg13_lv_nmos w=2u l=0.13u
+xmlsna gra peb vssa vssa sg13_lv_nmos w=2u l=0.13u  $ 2 um, gr crosses VCMI 0.15 ns after p1e at tt
 
 * DAC decoding: half a follows the low comparator, half b the high one
 xmdap1 pra pa vdda vdda sg13_lv_pmos w=1u l=0.13u  $ 1 um NAND, drives a wrp reference PMOS and an inverter
