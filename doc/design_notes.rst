@@ -21,10 +21,61 @@ Reset gates that never opened, then never closed
    overpowered the NMOS, whose gate drive is only VDDA - VCMI, so the gate
    stayed high. With weaker PMOS it worked, but every transition dumped charge
    into VCMI, which rose from 0.51 V to 0.76 V within eight cycles and
-   stalled the shifters. The shifter now pulls down to VSSA through a cascode
-   NMOS whose gate is at VDDA, so no device sees more than VDDA and VCMI
-   carries no switching current. The gate falls 70 ps after p1e at tt, 0.28
-   ns ahead of p1.
+   stalled the shifters. The shifter then pulled down to VSSA through a
+   cascode NMOS whose gate is at VDDA, so VCMI carries no switching current.
+   That cascode protects the pull-down only (next note).
+
+Reset-gate level shifter over the device rating
+   The shifter's cross-coupled PMOS had source and well on VPUMP, and the
+   cascoded pull-downs took their gates and drains to VSSA, so each PMOS saw
+   all of VPUMP from gate to source and from drain to source. On the
+   device_voltages bench the largest VGS, VGD or VDS in the front end was
+   1.93 V at tt, 1.80 V at ss_hot and ss_cold and 2.06 V at ff_cold, always
+   on those PMOS, against the 1.6 V that the kit's sg13_lv model cards give
+   for each of the three (VGS_MAX, VGD_MAX, VDS_MAX). No bench looked at
+   device voltages before, and with the kit's SOA switch off ngspice never
+   warns.
+
+   We first put PMOS cascodes with their gates on VCMI between the cross pair
+   and the outputs. That keeps every device within VDDA, but the shifter no
+   longer switched at ss_cold and 1.08 V in a scratch deck of the shifter
+   alone, loaded with stage 1's reset switches. An inner node falls only to
+   VCMI + |Vtp| through its cascode, so the cross pair gets VDDA - |Vtp|,
+   about 0.5 V, of gate drive against a threshold near 0.5 V, and the
+   holding PMOS wins. Moving the cascodes' wells onto their sources and
+   widening them did not change that. Adding a 15 fF capacitor on each inner
+   node, kicked down from a local inverter of pe, made it switch, but with
+   the drawn cell's wiring on those nodes the latch decided slowly, and the
+   converter bench at ss_hot stopped at 3.86 us on a time step too small.
+
+   The latch now has no cascodes and is driven by its capacitors alone. Each
+   node u, ub has a 25 fF MIM capacitor from an inverter of pe, three times
+   the node with its wiring, so an edge moves it by about 0.8 VDDA and the
+   cross-coupled PMOS only restore the high side. Without more, the latch
+   came out of the DC operating point at ss_cold with ub at -0.65 V, held
+   there because its partner kept the restoring PMOS off, and VPUMP sagged
+   to 1.1 V for 200 ns. NMOS clamps with their gates at VDDA now hold each
+   node above VDDA - Vtn. With their drains on VDDA they pumped VPUMP 0.1 V
+   high at ff_cold, so they draw from VPUMP, which the next rising kick pays
+   back. The pull-up drives gr through a PMOS cascode whose gate is on VCMI,
+   and gr is pulled down through the NMOS cascode at VDDA as before. A
+   2 um pull-up lifted gr before the summing nodes had settled and took
+   stage 3's reset switch xrsn to 1.62 V from gate to drain at ff_cold, so
+   it is 0.7 um. At tt gr now crosses VCMI 0.15 ns after p1e falls (0.14 ns
+   before), 0.20 ns ahead of p1, and rises to 1.5 V 0.79 ns after p1e rises
+   (0.66 ns before).
+
+   With this shifter the bench gives 1.48 V at tt, 1.38 V at ss_hot,
+   1.43 V at ss_cold and 1.58 V at ff_cold. Each is the drain-source voltage
+   of a device in a bootstrapped driver: xmup, whose node x undershoots VSSA,
+   and at ss_hot the turn-off cascode xmcas. At slow devices, 1.32 V and
+   -20 C, outside the sign-off corners, xmup reaches 1.64 V (listed in
+   ``signoff/pending``).
+
+   The row holds VGS, VGD and VDS. The model cards rate the bulk terminal at
+   1.6 V as well, and the reset switches, whose gates sit at VPUMP (1.71 V on
+   average at tt) with their channels on, and the bootstrapped switches go
+   beyond that from gate to bulk by design. No bench measures bulk voltages.
 
 No DC operating point
    The switched-capacitor CMFB and the charge pump have no DC path, so the
