@@ -63,7 +63,9 @@ Reset-gate level shifter over the device rating
    stage 3's reset switch xrsn to 1.62 V from gate to drain at ff_cold, so
    it is 0.7 um. At tt gr now crosses VCMI 0.15 ns after p1e falls (0.14 ns
    before), 0.20 ns ahead of p1, and rises to 1.5 V 0.79 ns after p1e rises
-   (0.66 ns before).
+   (0.66 ns before). With this shifter power_up at ff_cold stops at
+   1.525 us with a time step too small on VDDA, where it gave 4.5 mV
+   before. Its cause has not been found yet.
 
    With this shifter the bench gives 1.48 V at tt, 1.38 V at ss_hot,
    1.43 V at ss_cold and 1.58 V at ff_cold. Each is the drain-source voltage
