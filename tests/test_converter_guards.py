@@ -101,7 +101,7 @@ class Guards(unittest.TestCase):
         pairs = {tuple(words[1:3]) for words in guards()}
         self.assertEqual(len(pairs), 27)
         latches = [pair for pair in pairs if pair[0].endswith(".outp") and pair[1].endswith(".outn")]
-        shifters = [pair for pair in pairs if pair[0].endswith(".gr") and pair[1].endswith(".grb")]
+        shifters = [pair for pair in pairs if pair[0].endswith(".u") and pair[1].endswith(".ub")]
         self.assertEqual((len(latches), len(shifters)), (19, 8))
         self.assertEqual(self.count("comparator"), 19)
         self.assertEqual(self.count("mdac_ref"), 8)
