@@ -828,38 +828,51 @@ proc draw_cmfb {} {
 }
 
 proc draw_mdac_ref12 {} {
-    global out slots shapes port_at reference
+    global out slots shapes port_at reference placed
 
     new_cell mdac_ref12
 
-    # Rows from north to south, in pairs that face across a gate channel. R2
-    # and R3 turn their tie strips toward each other 1.0 um apart (NW.f from
-    # R2's wells), R4 and R5 0.6 um apart in one well.
+    # Rows from north to south. R1 and R2 face across one gate channel, and
+    # so do R3 and R4, and R5 and R6. KICK has a gate channel of its own under
+    # R2's tie strip. KICK and R3 turn their tie strips toward each other 0.85
+    # um apart (NW.f from KICK's well), R4 and R5 0.6 um apart in one well.
     set e1 0.0
     set e2 [facing $e1 5 -1]
-    set e3 [expr {$e2 - 5.25}]
+    set e_kick [expr {$e2 - 3.56}]
+    set e3 [expr {$e_kick - 4.25}]
     set e4 [facing $e3 3 -1]
     set e5 [expr {$e4 - 6.0}]
     set e6 [facing $e5 4 -1]
 
-    # reset-gate level shifter
-    row R2 0 $e2 n R1.g 6 0 {
-        xmlspa sg13_lv_pmos 0.4 0.3 1  gr   vpump grb  vpump
-        xmlspb sg13_lv_pmos 0.4 0.3 1  vpump grb  gr   vpump
-        xmlsip sg13_lv_pmos 1 0.13 1   vdda peb   pe   vdda
-        xmlsin sg13_lv_nmos 0.5 0.13 1 peb  vssa  pe   vssa
-        xmlsnb sg13_lv_nmos 2 0.13 1   vssa grbb  pe   vssa
-        xmlscb sg13_lv_nmos 2 0.13 1   grbb grb   vdda vssa
-        xmlsca sg13_lv_nmos 2 0.13 1   gr   gra   vdda vssa
-        xmlsna sg13_lv_nmos 2 0.13 1   gra  vssa  peb  vssa
+    # Level shifter: pull-down, then the pull-up and latch in one well on
+    # VPUMP, then the clamps
+    row R2 0 $e2 n R1.g 4 0 {
+        xmlsna  sg13_lv_nmos 2 0.13 1    vssa  gra   peb  vssa
+        xmlsca  sg13_lv_nmos 2 0.13 1    gra   gr    vdda vssa
+        xmlscp  sg13_lv_pmos 2 0.13 2    ha    gr    vcmi vpump
+        xmlsup  sg13_lv_pmos 0.7 0.13 1  ha    vpump ub   vpump
+        xmlspa  sg13_lv_pmos 0.5 0.3 1   vpump u     ub   vpump
+        xmlspb  sg13_lv_pmos 0.5 0.3 1   vpump ub    u    vpump
+        xmlsdub sg13_lv_nmos 0.5 0.13 1  ub    vpump vdda vssa
+        xmlsdu  sg13_lv_nmos 0.5 0.13 1  u     vpump vdda vssa
     }
 
-    # Summing-node resets, diffusion north, centred on the level shifter's gr
-    # input (3.08 um from the row's west end) so that gr runs the same way
-    # under xp and xn
-    row R1 [expr {[gate_x xmlspb] - 3.08}] $e1 s "" 3 5 {
+    # Summing-node resets, diffusion north, centred on gr's stripe in xmlsca
+    # (3.08 um from the row's west end), so that gr runs the same way under xp
+    # and xn
+    row R1 [expr {[stripe xmlsca 1] - 3.08}] $e1 s "" 3 5 {
         xrsp  sg13_lv_nmos 2 0.13 3  xp   vcmi  gr vssa
         xrsn  sg13_lv_nmos 2 0.13 3  vcmi xn    gr vssa
+    }
+
+    # Kick inverters, NMOS first, so that the VDDA well stays 1.8 um (NW.b1)
+    # from R2's VPUMP well
+    set well_east [expr {[lindex $placed(xmlspb) 4] + 0.4}]
+    row KICK [expr {$well_east + 1.8 - 4.32}] $e_kick n "" 3 2 {
+        xmlsin  sg13_lv_nmos 1 0.13 1    peb   vssa  pe   vssa
+        xmlskn  sg13_lv_nmos 0.5 0.13 1  vssa  pek   peb  vssa
+        xmlsip  sg13_lv_pmos 1 0.13 2    vdda  peb   pe   vdda
+        xmlskp  sg13_lv_pmos 1 0.13 1    vdda  pek   peb  vdda
     }
 
     # DAC decoding in columns, each NMOS north of the PMOS with its gate
@@ -909,7 +922,9 @@ proc draw_mdac_ref12 {} {
     # The slot next to the near row's pads stays free of the far row's nets,
     # so that no riser from the far row ends under a gate bar of another net.
     array set slots {
-        R1.g,gr 0 R1.g,vdda 2 R1.g,grb 3 R1.g,pe 3 R1.g,peb 4
+        R1.g,gr 0 R1.g,vdda 1 R1.g,peb 2 R1.g,vcmi 3 R1.g,ub 4 R1.g,u 4
+        R2.sd,gr 1 R2.sd,ub 1 R2.sd,gra 2 R2.sd,vpump 2 R2.sd,ha 3 R2.sd,u 3
+        KICK.g,peb 0 KICK.g,pe 1
         R5.g,pra 0 R5.g,pna 0 R5.g,prb 0 R5.g,pnb 0
         R5.g,nna 2 R5.g,nnb 2 R5.g,nra 3 R5.g,nrb 3
     }
@@ -931,11 +946,34 @@ proc draw_mdac_ref12 {} {
     reach vcmi R1.sd $east
     reach vpump R2.sd $east
 
+    # Kick capacitors in one column east, ku over KICK and kub above it.
+    # Their top plates reach the latch spines on Metal5 from TopVia1 west of
+    # the column, and their bottom plates reach the inverters.
+    set mim_x 15.45
+    set ku_y -6.4
+    set kub_y -0.9
+    set via_x [expr {$mim_x - 2.0 - 1.6}]
+    mim xmlku 4 $mim_x $ku_y
+    mim xmlkub 4 $mim_x $kub_y
+    top_tap u $via_x [expr {$ku_y + 1.0}] $mim_x [gate_x xmlspb] m5
+    top_tap ub $via_x [expr {$kub_y - 0.8}] $mim_x [gate_x xmlspa] m5
+    set peb_x [expr {$mim_x - 3.0}]
+    set peb_y [expr {$kub_y - 2.0}]
+    wire m5 peb [expr {$peb_x - 0.3}] [expr {$peb_y - 0.3}] [expr {$mim_x - 2.5}] [expr {$peb_y + 0.3}]
+    via via4 $peb_x $peb_y
+    set pek_y [expr {$ku_y - 3.0}]
+    wire m5 pek [expr {$mim_x - 0.3}] [expr {$pek_y - 0.3}] [expr {$mim_x + 0.3}] [expr {$ku_y - 2.5}]
+    via via4 $mim_x $pek_y
+
     # level shifter
-    spine gr [gate_x xmlspb] {R1.g R2.sd}
-    spine grb [gate_x xmlspa] {R1.g R2.sd}
-    spine peb [between xmlsin xmlsnb] {R1.g R2.sd}
-    spine vdda [gate_x xmlscb] {R1.g R2.sd}
+    spine gr [stripe xmlsca 1] {R1.g R2.sd}
+    spine vcmi [gate_x xmlscp] {R1.sd R1.g}
+    spine ub [gate_x xmlspa] {R1.g R2.sd} [expr {$kub_y - 0.8}]
+    spine u [gate_x xmlspb] {R1.g R2.sd} [expr {$ku_y + 1.0}]
+    spine peb $peb_x {R1.g KICK.g KICK.sd} $peb_y
+    spine pek $mim_x KICK.sd $pek_y
+    spine vdda [expr {[west_of xmlsip] - 0.6}] {R1.g KICK.sd}
+    spine vssa [expr {[west_of xmlsin] - 0.6}] {KICK.sd R3.sd}
 
     # decoder outputs to the reference switch gates
     spine pra $b(1) {R3.sd R3.g R4.sd R5.g}
@@ -952,8 +990,8 @@ proc draw_mdac_ref12 {} {
     spine lo $b(2) R3.g {} $south
     spine pab $c(3) R3.g {} $south
     spine hi $b(8) R3.g {} $south
-    spine pe $c(6) R1.g {} $south
-    spine vdda 0.3 {R2.sd R4.sd R5.sd} {} $south
+    spine pe $c(6) KICK.g {} $south
+    spine vdda 0.3 {R1.g R4.sd R5.sd} {} $south
     spine vssa 0.75 {R1.sd R2.sd R3.sd R6.sd} {} $south
     spine vrefp $b(5) R5.sd {} $south
     spine vrefn $b(9) R6.sd {} $south
