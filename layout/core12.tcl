@@ -834,8 +834,9 @@ proc draw_mdac_ref12 {} {
 
     # Rows from north to south. R1 and R2 face across one gate channel, and
     # so do R3 and R4, and R5 and R6. KICK has a gate channel of its own under
-    # R2's tie strip. KICK and R3 turn their tie strips toward each other 0.85
-    # um apart (NW.f from KICK's well), R4 and R5 0.6 um apart in one well.
+    # R2's tie strip, with its gate pads 0.64 um south of that strip. KICK and
+    # R3 turn their tie strips toward each other 0.85 um apart (NW.f from
+    # KICK's well), R4 and R5 0.6 um apart in one well.
     set e1 0.0
     set e2 [facing $e1 5 -1]
     set e_kick [expr {$e2 - 3.56}]
@@ -865,10 +866,10 @@ proc draw_mdac_ref12 {} {
         xrsn  sg13_lv_nmos 2 0.13 3  vcmi xn    gr vssa
     }
 
-    # Kick inverters, NMOS first, so that the VDDA well stays 1.8 um (NW.b1)
-    # from R2's VPUMP well
-    set well_east [expr {[lindex $placed(xmlspb) 4] + 0.4}]
-    row KICK [expr {$well_east + 1.8 - 4.32}] $e_kick n "" 3 2 {
+    # Kick inverters, NMOS first. Their VDDA well must stay 1.8 um (NW.b1)
+    # from R2's VPUMP well, and it begins 4.32 um east of the row's start.
+    set vpump_well [expr {[lindex $placed(xmlspb) 4] + 0.4}]
+    row KICK [expr {$vpump_well + 1.8 - 4.32}] $e_kick n "" 3 2 {
         xmlsin  sg13_lv_nmos 1 0.13 1    peb   vssa  pe   vssa
         xmlskn  sg13_lv_nmos 0.5 0.13 1  vssa  pek   peb  vssa
         xmlsip  sg13_lv_pmos 1 0.13 2    vdda  peb   pe   vdda
@@ -921,8 +922,11 @@ proc draw_mdac_ref12 {} {
 
     # The slot next to the near row's pads stays free of the far row's nets,
     # so that no riser from the far row ends under a gate bar of another net.
+    # VPUMP runs between u and ub in R2.sd. In KICK.g peb takes the slot at
+    # the pads, because a riser to the other slot would end beside R2's tie
+    # riser.
     array set slots {
-        R1.g,gr 0 R1.g,vdda 1 R1.g,peb 2 R1.g,vcmi 3 R1.g,ub 4 R1.g,u 4
+        R1.g,gr 0 R1.g,vdda 1 R1.g,peb 2 R1.g,ub 3 R1.g,vcmi 4 R1.g,u 4
         R2.sd,gr 1 R2.sd,ub 1 R2.sd,gra 2 R2.sd,vpump 2 R2.sd,ha 3 R2.sd,u 3
         KICK.g,peb 0 KICK.g,pe 1
         R5.g,pra 0 R5.g,pna 0 R5.g,prb 0 R5.g,pnb 0
@@ -946,17 +950,19 @@ proc draw_mdac_ref12 {} {
     reach vcmi R1.sd $east
     reach vpump R2.sd $east
 
-    # Kick capacitors in one column east, ku over KICK and kub above it.
-    # Their top plates reach the latch spines on Metal5 from TopVia1 west of
-    # the column, and their bottom plates reach the inverters.
-    set mim_x 15.45
-    set ku_y -6.4
-    set kub_y -0.9
+    # Kick capacitors in one column east, ku over KICK and kub above it. The
+    # top plates reach the latch spines on Metal5 from TopVia1 west of the
+    # column, their straps 1.65 um apart on TopMetal1.
+    set mim_x 15.85
+    set ku_y -5.95
+    set kub_y -0.5
     set via_x [expr {$mim_x - 2.0 - 1.6}]
     mim xmlku 4 $mim_x $ku_y
     mim xmlkub 4 $mim_x $kub_y
     top_tap u $via_x [expr {$ku_y + 1.0}] $mim_x [gate_x xmlspb] m5
     top_tap ub $via_x [expr {$kub_y - 0.8}] $mim_x [gate_x xmlspa] m5
+
+    # bottom plates: Metal5 tabs, Via4 1.0 um off the MIM
     set peb_x [expr {$mim_x - 3.0}]
     set peb_y [expr {$kub_y - 2.0}]
     wire m5 peb [expr {$peb_x - 0.3}] [expr {$peb_y - 0.3}] [expr {$mim_x - 2.5}] [expr {$peb_y + 0.3}]
@@ -970,7 +976,9 @@ proc draw_mdac_ref12 {} {
     spine vcmi [gate_x xmlscp] {R1.sd R1.g}
     spine ub [gate_x xmlspa] {R1.g R2.sd} [expr {$kub_y - 0.8}]
     spine u [gate_x xmlspb] {R1.g R2.sd} [expr {$ku_y + 1.0}]
-    spine peb $peb_x {R1.g KICK.g KICK.sd} $peb_y
+    # peb reaches the inverters under the plates, not under u's strap
+    spine peb $peb_x R1.g $peb_y
+    spine peb [expr {$mim_x - 2.05}] {R1.g KICK.g KICK.sd}
     spine pek $mim_x KICK.sd $pek_y
     spine vdda [expr {[west_of xmlsip] - 0.6}] {R1.g KICK.sd}
     spine vssa [expr {[west_of xmlsin] - 0.6}] {KICK.sd R3.sd}
