@@ -922,12 +922,12 @@ proc draw_mdac_ref12 {} {
 
     # The slot next to the near row's pads stays free of the far row's nets,
     # so that no riser from the far row ends under a gate bar of another net.
-    # VPUMP runs between u and ub in R2.sd. In KICK.g peb takes the slot at
-    # the pads, because a riser to the other slot would end beside R2's tie
-    # riser.
+    # In R2.sd VPUMP keeps its port's slot and runs between u and ub. In
+    # KICK.g peb takes the slot at the pads, because a riser to the other
+    # slot would end beside R2's tie riser.
     array set slots {
         R1.g,gr 0 R1.g,vdda 1 R1.g,peb 2 R1.g,ub 3 R1.g,vcmi 4 R1.g,u 4
-        R2.sd,gr 1 R2.sd,ub 1 R2.sd,gra 2 R2.sd,vpump 2 R2.sd,ha 3 R2.sd,u 3
+        R2.sd,gr 0 R2.sd,ub 0 R2.sd,vpump 1 R2.sd,gra 2 R2.sd,ha 2 R2.sd,u 2 R2.sd,vssa 3
         KICK.g,peb 0 KICK.g,pe 1
         R5.g,pra 0 R5.g,pna 0 R5.g,prb 0 R5.g,pnb 0
         R5.g,nna 2 R5.g,nnb 2 R5.g,nra 3 R5.g,nrb 3
