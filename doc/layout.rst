@@ -45,7 +45,9 @@ toward the OTA outputs.
 
 Each column holds the MDAC switch cell at its north end and three boosters
 below it, 0.5 µm apart: bip, bin and ba2p for stage 1, and ba2n, ba1p and
-ba1n for stage 2. ba2p and ba2n each drive a switch in both columns. Stage 2
+ba1n for stage 2. The column ends 3.8 µm above the CMFB's south edge, so the
+CMFB, not the column, sets where H0 begins. ba2p and ba2n each drive a switch
+in both columns. Stage 2
 uses the same switch cell as stage 1, because its switches have the same
 sizes and differ only in their nets (stage 2's inp and outp are both oap).
 Its copy and the stage 2 boosters are mirrored about their vertical axes, so
@@ -251,8 +253,11 @@ north to south as follows.
 Row   Devices                                      Placement
 ====  ===========================================  ================================
 R1    xrsp, xrsn (3 fingers of 2 µm)               xp, xn and VCMI north, gates south
-R2    xmlspa, xmlspb (well on VPUMP), xmlsip,      gates north, facing R1
-      xmlsin, xmlsnb, xmlscb, xmlsca, xmlsna
+R2    xmlsna, xmlsca, then xmlscp (2 x 2 µm),      gates north, facing R1
+      xmlsup, xmlspa, xmlspb (well on VPUMP),
+      then xmlsdub, xmlsdu
+KICK  xmlsin, xmlskn, then xmlsip (2 x 1 µm),      gates north, own gate channel
+      xmlskp (well on VDDA)                        under R2's tie strip
 R3    decoding NMOS, one column for each gate      gates south
 R4    decoding PMOS, under their NMOS              gates north, facing R3
 R5    xrpap, xrpan, xrpbp, xrpbn (4 x 2 µm)        gates south
@@ -262,9 +267,32 @@ R6    xrnap, xrnan, xrnbp, xrnbn (2 x 2 µm)        gates north, facing R5
 The decoding columns hold groups a, b, c and d from west to east, three
 columns each, and a PMOS and the NMOS above it always share their gate. Each
 reference PMOS stands over the NMOS on the same bottom plate, in the order
-bpa, bna, bpb, bnb. R1 is centred on the level shifter's gr input (xmlspb), so
-that gr runs the same way under xp and xn. The tie strips of R2 and R3 face
-each other, and so do those of R4 and R5, which share one well.
+bpa, bna, bpb, bnb. The tie strips of KICK and R3 face each other, and so do
+those of R4 and R5, which share one well.
+
+R2 and KICK hold the reset-gate level shifter. The pull-down xmlsna and its
+cascode xmlsca stand at R2's west end, and R1 is centred on xmlsca's drain, so
+that gr runs the same way under xp and xn. The pull-up xmlsup, its cascode
+xmlscp and the latch xmlspa and xmlspb share one well on VPUMP, and the clamps
+xmlsdub and xmlsdu follow east of it. In R2's track channel VPUMP runs between
+u and ub. The kick inverters stand in KICK at the east end with their NMOS
+first, so that their VDDA well is 1.8 µm from the VPUMP well, as rule NW.b1
+asks for wells on different nets. The kit's KLayout deck does not check NW.b1,
+so the script keeps that distance by construction.
+
+The two 4 x 4 µm kick capacitors stand in one column at the east edge, kub
+above ku, over the clamps and KICK. Their top plates are u and ub, as in the
+schematic. Each top plate leaves west on a TopMetal1 strap to a TopVia1 and
+reaches its node's latch spine on Metal5, and the two straps are 1.65 µm
+apart. The bottom plates connect through Metal5 tabs with their Via4 1.0 µm
+off the MIM, kub's to peb on its west side and ku's to pek on its south side.
+peb reaches the inverters on a second spine under the plates, because a spine
+beside the column would pass under u's strap.
+
+The extraction gives u 5.0 fF and ub 4.5 fF of wiring capacitance, a fifth of
+a kick capacitor, most of it to VPUMP and VSSA. u and ub couple to each other
+by 0.74 fF. u couples to peb by 0.27 fF and ub to pek by 0.05 fF, against the
+direction of their own kicks. gr carries 5.4 fF.
 
 ``mdac_sw12`` is ``mdac_boot`` with the stage 1-2 sizes. It places
 ``mdac_ref12`` at its north end and the eight bootstrapped switches in one row
@@ -275,7 +303,7 @@ plates leave on Metal3 at the west edge and the signal nets at the east edge,
 and the reference cell's south ports run on as spines to the switch cell's
 south edge.
 
-The extraction gives xp 2.57 fF and xn 2.51 fF of wiring capacitance. Of
+The extraction gives xp 2.57 fF and xn 2.52 fF of wiring capacitance. Of
 this, 1.83 and 1.94 fF lie to VCMI, 0.45 and 0.31 fF to VSSA and 0.23 and
 0.19 fF to the reset gate gr, and 0.06 fF between the two nodes. Neither node
 couples to the OTA outputs, the switch gates or the bottom plates inside the
@@ -290,7 +318,7 @@ xp, xn                  Metal4     north  x = 2.39, 4.41
 bna, bnb, bnf           Metal3     west   y = 1.65, 2.10, 2.55
 bpa, bpb, bpf           Metal3     west   y = 3.00, 3.45, 3.90
 outp, outn, inn, inp    Metal3     east   y = 1.65, 3.00, 4.35, 4.80
-vpump, vcmi             Metal3     east   y = 23.68, 27.72
+vpump, vcmi             Metal3     east   y = 26.24, 30.28
 vdda, vssa              Metal4     south  x = 0.63, 1.08
 pa, lo, pab, pe, hi     Metal4     south  x = 1.64, 5.41, 6.17, 10.70, 14.47
 vrefp, vrefn            Metal4     south  x = 9.94, 15.98
@@ -302,11 +330,11 @@ other than those of the switch row lie 0.03 µm further west on its own edges.
 Its bottom plates bpa, bna, bpb and bnb leave its south edge at x = 2.88,
 6.90, 11.94 and 16.98 µm, where the switch row picks them up.
 
-``mdac_sw12`` is 19.13 x 30.15 µm (576.8 µm²) and ``mdac_ref12`` 19.10 x
-23.73 µm (453.2 µm²). Neither has a DRC violation. netgen matches all 50
-transistors and 27 ports of the switch cell and all 42 transistors and 17
-ports of the reference cell. The extraction finds 157.6 fF and 107.9 fF of
-wiring capacitance.
+``mdac_sw12`` is 19.13 x 32.71 µm (625.7 µm²) and ``mdac_ref12`` 19.10 x
+26.29 µm (502.1 µm²). Neither has a DRC violation. netgen matches all 54
+transistors, 2 MIMs and 27 ports of the switch cell and all 46 transistors,
+2 MIMs and 17 ports of the reference cell. The extraction finds 169.6 fF and
+119.9 fF of wiring capacitance.
 
 Booster
 -------
@@ -615,8 +643,8 @@ Results
 ~~~~~~~
 
 The core is 295.4 x 261.2 µm (77145.2 µm²). It has no DRC violation. netgen
-matches its 385 devices and 29 ports against ``cells/core12.sp`` without the
-estimated wire loads (see Checks). The extraction finds 3918.2 fF of wiring
+matches its 397 devices and 29 ports against ``cells/core12.sp`` without the
+estimated wire loads (see Checks). The extraction finds 3920.8 fF of wiring
 capacitance.
 
 The extraction puts no capacitance at all between either stage 1 summing
@@ -633,28 +661,28 @@ carries, in fF:
 ================  ================  ==========
 Net               Extracted         Estimate
 ================  ================  ==========
-x1p, x1n          62.3, 69.1        20
+x1p, x1n          62.4, 69.2        20
 x2p, x2n          69.6, 76.3        20
-oap, oan          210.1, 239.8      20
-vinp, vinn        37.4, 43.0        10
-vrefp, vrefn      131.6, 113.6      20
+oap, oan          209.2, 238.3      20
+vinp, vinn        36.8, 42.0        10
+vrefp, vrefn      129.6, 111.5      20
 gip, gin          20.9, 26.9        4
-ga1p, ga1n        28.5, 29.2        4
-ga2p, ga2n        116.3, 116.7      4
-b1pa, b1pb, b1pf  65.7, 72.9, 73.4  10, 10, 20
-b1na, b1nb, b1nf  67.8, 75.8, 74.9  10, 10, 20
+ga1p, ga1n        27.9, 28.6        4
+ga2p, ga2n        114.2, 114.7      4
+b1pa, b1pb, b1pf  64.7, 71.9, 72.8  10, 10, 20
+b1na, b1nb, b1nf  66.8, 74.8, 74.3  10, 10, 20
 b2pa to b2nf      as stage 1        as stage 1
-p1, p1b           104.6, 130.6      35
-p2, p2b           116.2, 115.2      20
-p1e, p2e          39.9, 39.6        5
+p1, p1b           103.0, 128.5      35
+p2, p2b           114.2, 113.2      20
+p1e, p2e          39.8, 39.4        5
 sela, selb        17.1, 16.1        5
 ================  ================  ==========
 
 The drawn loads are several times the estimates. ga2p and ga2n, which cross
-the core through H0 from one column to the other, carry about 116 fF each
-against a boot capacitor of about 385 fF, and the OTA outputs carry 210 and
-240 fF. oan carries 30 fF more than oap. x1n carries 6.8 fF more than x1p,
-most of it to vssa (40.4 against 33.5 fF), and its trunk and line are the
+the core through H0 from one column to the other, carry about 114 fF each
+against a boot capacitor of about 385 fF, and the OTA outputs carry 209 and
+238 fF. oan carries 29 fF more than oap. x1n carries 6.8 fF more than x1p,
+most of it to vssa (40.3 against 33.5 fF), and its trunk and line are the
 longer ones. The settling, memory and converter
 rows have not been run on the extracted core, and they must be before its
 figures are claimed.
