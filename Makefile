@@ -82,7 +82,7 @@ inputs: cosim
 
 # each block's shortest bench and the converter at the crossed corners, outside CI
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
-CROSSING_BENCHES ?= ota_ac bias_startup comparator power_up memory settle converter
+CROSSING_BENCHES ?= ota_ac bias_startup comparator power_up memory settle device_voltages converter
 crossings: cosim
 	for bench in $(CROSSING_BENCHES); do \
 	  $(TIMED) $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings/$$bench; \

@@ -18,7 +18,10 @@ rinn inns vinn 50
 set num_threads=1
 
 * Data kept from the third cycle on, so that the start from .ic values is not
-* counted. Every node is saved, because every device is measured.
+* counted. Every node is saved, because every device is measured. The pump
+* starts from its preset near VDDA, as in a supply ramp. Started at VCMI +
+* VDDA it lifted its follower's base, and at ff with wcs passives VPUMP then
+* stood 0.2 V above VCMI + VDDA for some hundred ns, which no ramp does.
 tran 0.1n 405n 105n
 
 * ngspice's own expansion names each device and its nodes as the run has them

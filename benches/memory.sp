@@ -1,6 +1,9 @@
 * memory: stage-2 residue shift after an opposite full-scale previous sample
 .include stage12.inc
 
+* pump started near VCMI + VDDA, where it runs
+.ic v(vpump)={vdd+0.37}
+
 * The clock period stays 50 ns, and its high time is set after the second
 * cycle so that the amplification phase lasts exactly 22 ns at the corner.
 .param tlow=23.5n thigh={50n-tlow} tper=50n

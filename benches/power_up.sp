@@ -86,9 +86,12 @@ rlpump vpump 0 560k
 * trtol = 30 loosens only the truncation-error control and takes about a third
 * off the run. At trtol = 60 it stopped with a time step too small at vdda at
 * ff_cold, and at trtol = 100 or with the trapezoidal method at tt.
+* The step is capped at 2 ns. With 5 ns steps between CLK edges the ff_cold
+* run stopped with a time step too small on vdda on the edge at 1.525 us, and
+* so it did at trtol = 20, with itl4 = 40 and with maxord = 2.
 .options method=gear reltol=1e-4 trtol=30 rshunt=1e11 klu
 .save v(clk) v(vcm) v(vcmi) v(vpump) v(oap) v(oan)
 + v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
-.tran 5n {tstop}
+.tran 5n {tstop} 0 2n
 .include power_up_measure.inc
 .end

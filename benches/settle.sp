@@ -1,6 +1,9 @@
 * settle: stage-1 residue error at the end of a 22 ns amplification phase
 .include stage12.inc
 
+* pump started near VCMI + VDDA, where it runs
+.ic v(vpump)={vdd+0.37}
+
 * The clock period stays 50 ns, and its low time is set so that the
 * amplification phase lasts exactly 22 ns at the corner. A reference run
 * stretches only the measured phase, so it shares that phase's history: the

@@ -18,9 +18,8 @@ xfront vinp vinn vrefp vrefn vcm clk s1hi s1lo s2hi s2lo s3hi s3lo s4hi s4lo
 + 0 0 0 0 0 0 obp obn p1 p1b p2 p2b p1e p2e sto ste sela selb
 + vbn vcn vcp vbp vcmi vpump t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdda 0 front
 
-* The SC CMFB and the pump set no DC level, so the operating point starts them
-* where they run: the OTA outputs at VCM, the load gates at the level of vbp
-* (VDDA - 0.42 to 0.49 V over the corners) and the pump near VCMI + VDDA.
+* The SC CMFB sets no DC level, so the operating point starts it where it
+* runs: the OTA outputs at VCM and the load gates at the level of vbp (VDDA -
+* 0.42 to 0.49 V over the corners).
 .ic v(xfront.xcore.vcmfb)={vdd-0.45} v(xfront.xs34.vcmfb)={vdd-0.45}
 .ic v(xfront.oap)=0.6 v(xfront.oan)=0.6 v(obp)=0.6 v(obn)=0.6
-.ic v(vpump)={vdd+0.37}

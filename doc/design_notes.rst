@@ -63,16 +63,31 @@ Reset-gate level shifter over the device rating
    stage 3's reset switch xrsn to 1.62 V from gate to drain at ff_cold, so
    it is 0.7 um. At tt gr now crosses VCMI 0.15 ns after p1e falls (0.14 ns
    before), 0.20 ns ahead of p1, and rises to 1.5 V 0.79 ns after p1e rises
-   (0.66 ns before). With this shifter power_up at ff_cold stops at
-   1.525 us with a time step too small on VDDA, where it gave 4.5 mV
-   before. Its cause has not been found yet.
+   (0.66 ns before).
 
-   With this shifter the bench gives 1.48 V at tt, 1.38 V at ss_hot,
+   With this shifter power_up at ff_cold stopped at 1.525 us with a time
+   step too small on VDDA, where it gave 4.5 mV before. The circuit was
+   quiet up to that CLK edge, the run had taken 5 ns steps before it, and
+   with steps of at most 0.1 ns the same deck ran through it. At trtol = 20,
+   with itl4 = 40 and with maxord = 2 it still stopped there. The deck now
+   caps the step at 2 ns, and the ff_cold run ends at 4.40 mV.
+
+   The device_voltages deck first started VPUMP at VDDA + 0.37 V, as the
+   settle and memory decks do. At ff with wcs passives (ff_cold_wcs, a
+   crossed corner) that start lifted the pump follower's base to 0.63 V, and
+   VPUMP stood up to 0.2 V above VCMI + VDDA for some hundred ns. Stage 3's
+   reset switch then reached 1.62 V from gate to drain in the first cycle
+   kept. A supply ramp never does this (VPUMP - VCMI peaks at 1.33 V in the
+   ff_cold power_up run), so the deck now lets the pump start from its
+   preset near VDDA. The figures at the sign-off corners moved by about
+   0.01 V or less.
+
+   With this shifter the bench gives 1.48 V at tt, 1.39 V at ss_hot,
    1.43 V at ss_cold and 1.58 V at ff_cold. Each is the drain-source voltage
    of a device in a bootstrapped driver: xmup, whose node x undershoots VSSA,
-   and at ss_hot the turn-off cascode xmcas. At slow devices, 1.32 V and
-   -20 C, outside the sign-off corners, xmup reaches 1.64 V (listed in
-   ``signoff/pending``).
+   and at ss_hot and ss_cold the turn-off cascode xmcas. At slow devices,
+   1.32 V and -20 C, outside the sign-off corners, xmup reaches 1.64 V
+   (listed in ``signoff/pending``).
 
    The row holds VGS, VGD and VDS. The model cards rate the bulk terminal at
    1.6 V as well, and the reset switches, whose gates sit at VPUMP (1.71 V on
@@ -94,9 +109,9 @@ Start from the wrong CMFB level
    0.90 V at ff_cold, so the OTA outputs started far from VCM and took many
    cycles to recover. The 5-cycle settle bench then measured 129 mV at
    ff_cold and 5.1 mV at ss_hot, and the converter stopped at ss_cold 33 ns
-   into the run. The decks now start the CMFB gates at VDDA - 0.45 V and the
-   pump at VDDA + 0.37 V, within 40 mV of their settled values at every
-   corner.
+   into the run. The decks now start the CMFB gates at VDDA - 0.45 V and,
+   except device_voltages, the pump at VDDA + 0.37 V, within 40 mV of their
+   settled values at every corner.
 
 Operating point of CLKGEN at ss_cold
    Stacked NOR inputs leave nodes that no device drives at DC. At ss and

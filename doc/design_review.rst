@@ -219,3 +219,8 @@ the plan for the corners, the drawn core and the model.
      - The schematics carried no wire loads.
      - Estimated wire loads (``cw`` capacitors) in core12, stages34, stages_tg, front and pipeline, to be removed inside the drawn core.
      - Every row was measured with them (Baselines).
+   * - S11
+     - serious
+     - The reset-gate level shifter's PMOS saw all of VPUMP, 1.93 V at ff_cold against the kit's 1.6 V.
+     - A capacitively driven latch with clamps and cascodes.
+     - ``device_voltages`` at every corner, 1.58 V at ff_cold.

@@ -62,9 +62,10 @@ decks.
 | vcn buffer loop phase margin (vcn_buffer_phase_margin) | at least 45 deg | 88.5 | 90.6 | **no value** | 86.4 | schematic | `ota_ac` |
 | OTA-A offset, 3 sigma of 30 seeds, pair a / b (ota_a_offset_pair_a, ota_a_offset_pair_b) | within +-4 mV | **-4.25** / 3.51 | | | | schematic | `ota_offset` |
 | BIAS start-up, worst of 1 and 100 us ramps (bias_startup) | at most 2 us | 0.18 | 0.47 | 0.85 | 0.23 | schematic | `bias_startup` |
-| Stage-1 settling error in 22 ns (settling) | at most 0.25 mV | 0.039 | **0.308** | 0.075 | 0.008 | schematic | `settle` |
-| Stage-2 memory of the previous residue (memory) | at most 0.25 mV | 0.025 | 0.130 | 0.197 | 0.031 | schematic | `memory` |
-| Power-up, 66th CLK edge after reset at the end of a 1 us ramp: OTA-A's outputs from VCM, stage 1 and 2 summing nodes from VCMI at the end of their reset, largest (power_up_ready) | at most 15 mV | 0.17 | 4.1 | 7.7 | 4.5 | schematic | `power_up` |
+| Stage-1 settling error in 22 ns (settling) | at most 0.25 mV | 0.039 | **0.312** | 0.074 | 0.008 | schematic | `settle` |
+| Stage-2 memory of the previous residue (memory) | at most 0.25 mV | 0.039 | 0.121 | 0.188 | 0.041 | schematic | `memory` |
+| Power-up, 66th CLK edge after reset at the end of a 1 us ramp: OTA-A's outputs from VCM, stage 1 and 2 summing nodes from VCMI at the end of their reset, largest (power_up_ready) | at most 15 mV | 0.28 | 3.8 | 8.0 | 4.4 | schematic | `power_up` |
+| Largest VGS, VGD or VDS of any sg13_lv device in the front end over six full-scale samples of alternating sign (device_voltages) | at most 1.6 V | 1.48 | 1.39 | 1.43 | 1.58 | schematic | `device_voltages` |
 | Comparator offset, 3 sigma of 30 seeds (comparator_offset) | within +-60 mV | 41.5 | 44.7 | 42.4 | 39.8 | schematic | `comparator` |
 | Stage 1 summing nodes' differential coupling to residue-carrying nets (summing_node_coupling) | at most 0.015 fF | 0 | | | | layout | `coupling` (core12) |
 | Back-end self-check failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | | RTL | `logic` (Icarus) |
