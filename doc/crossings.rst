@@ -18,6 +18,9 @@ ff_cold_wcs  ff       1.32 V  -20 C  wcs
 ss at -20 C and 1.08 V is the sign-off corner ss_cold. Every run below used
 the schematic with the estimated wire loads, at nominal mismatch (no
 samples), with signoff 1.6c's ``signoff sim`` on the design as of this page.
+The OTA, BIAS and comparator figures were run before the reset-gate level
+shifter became a capacitively driven latch, and none of those benches
+contains it.
 
 Results
 -------
@@ -32,9 +35,10 @@ Booster crossover over MDAC loop (at least 1)       1.36        1.33        1.35
 BIAS start-up (at most 2 us)                        0.41        0.38        0.32         bias_startup
 Comparator offset at nominal, mV                    -3          -2          -2           comparator
 Comparator decision delay, ns                       0.33        0.61        0.24         comparator
-Stage-2 memory (at most 0.25 mV)                    0.005       0.018       0.0003       memory
-Power-up distance (at most 15 mV)                   2.1         stopped     4.3          power_up
-Stage-1 settling error (at most 0.25 mV)            0.148       **0.420**   0.022        settle
+Stage-2 memory (at most 0.25 mV)                    0.019       0.035       0.007        memory
+Power-up distance (at most 15 mV)                   2.2         4.0         4.3          power_up
+Stage-1 settling error (at most 0.25 mV)            0.154       **0.429**   0.021        settle
+Largest device VGS, VGD or VDS (at most 1.6 V)      1.37        1.37        1.58         device_voltages
 Converter                                           not run     not run     not run      converter
 ==================================================  ==========  ==========  ===========  ============
 
@@ -53,13 +57,7 @@ OTA gain with best-case resistors at 1.08 V
    listed in the pending list, not mended.
 
 Settling at ss_hot_bcs
-   The settle row misses at ss_hot_bcs (0.420 mV) as it does at ss_hot
-   (0.308 mV), the more so with the higher currents of the bcs resistors.
-   The settle runs at ff_hot_low and ss_hot_bcs needed three times the
-   bench's 30 minutes on the shared machine, so they ran a second time with
-   ``patience = 3``.
-
-Power-up run stopped at ss_hot_bcs
-   The power-up bench stopped with a time step too small on vdda at 2.68 us,
-   with trtol = 30. The same deck runs to its end at the four sign-off
-   corners. It is listed in the pending list with the OTA gain.
+   The settle row misses at ss_hot_bcs (0.429 mV) as it does at ss_hot
+   (0.312 mV), the more so with the higher currents of the bcs resistors.
+   The crossing runs have ``patience = 3``, because on the shared machine
+   the settle runs needed up to three times the bench's 30 minutes.

@@ -132,7 +132,7 @@ Converter CPU time (open)
    time points were rejected.
    With ``chgtol=1e-14``, which it needs to run to its end (see the next
    entry), the bench took 62 to 68 CPU-minutes per corner, and with the step
-   guards and ``trtol`` 7 it takes 37 to 49 (see "Where the converter's
+   guards and ``trtol`` 7 it takes 40 to 48 (see "Where the converter's
    time goes"). CI can afford 20 CPU-minutes a corner for it, so the item
    stays open.
 
@@ -488,8 +488,9 @@ Operating point of the stage 1-2 rig with KLU
 
 Settling at ss_hot (open)
    The settle row asks for 0.25 mV after 22 ns. ss_hot is the only corner
-   that misses (0.308 mV at -0.39 V, against 0.039 at tt, 0.075 at ss_cold
-   and 0.008 at ff_cold). The attempts so far, each with settle at ss_hot:
+   that misses (0.312 mV with the present reset-gate latch, against 0.039 at
+   tt, 0.074 at ss_cold and 0.008 at ff_cold). The attempts so far, each with
+   settle at ss_hot and the earlier level shifter:
 
    ======================================================  ==========  ========================
    Change                                                  Error, mV   Side effect
@@ -587,8 +588,8 @@ Summing nodes above VCMI while amplifying
    node at the end of its reset, and prints the amplifying level beside it.
 
 Output common mode off VCM in steady operation
-   OTA-A's SC CMFB holds the outputs 7.7 mV under VCM at ss_cold, 4.1 mV
-   under at ss_hot and 4.5 mV over at ff_cold (0.17 mV at tt), on the
+   OTA-A's SC CMFB holds the outputs 8.0 mV under VCM at ss_cold, 3.8 mV
+   under at ss_hot and 4.4 mV over at ff_cold (0.28 mV at tt), on the
    power_up bench's 66th edge. It is the largest part of the power_up figure
    at every corner.
 

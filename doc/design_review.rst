@@ -183,7 +183,7 @@ the plan for the corners, the drawn core and the model.
      - serious
      - The memory and settling remedies aimed at causes that the figures ruled out, and the settle reference stretched every low phase, so it did not share the measured phase's history.
      - The settle reference stretches only the measured phase. The benches set the amplification phase to exactly 22 ns, and memory is taken in steady state (sample 7). The causes found are in the design notes.
-     - ``settle`` prints the error at +0.39 V, -0.39 V and zero, ``dac_delay_ns`` and ``strobe_to_dac_ns``. ``memory`` prints ``cascode_gate_ns``. ``ota_ac`` prints the booster crossover against the MDAC loop and the second pole. Settling at ss_hot is open (0.308 mV).
+     - ``settle`` prints the error at +0.39 V, -0.39 V and zero, ``dac_delay_ns`` and ``strobe_to_dac_ns``. ``memory`` prints ``cascode_gate_ns``. ``ota_ac`` prints the booster crossover against the MDAC loop and the second pole. Settling at ss_hot is open (0.312 mV).
    * - S4
      - serious
      - Coupling from stage 1's summing node to the OTA outputs, the ga1 booster gates and MDAC2's bottom plates carries the previous residue into stage 1.
@@ -198,7 +198,7 @@ the plan for the corners, the drawn core and the model.
      - serious
      - CI took about 255 CPU-minutes, about 130 minutes on a 2-core machine.
      - Settle and memory run on the stage 1-2 core with its clock, comparators and stage 3 as load. Each bench's ``minutes`` is its budget.
-     - ``scripts/cpu_account.py`` prints each bench's CPU time and the total at the end of the CI log. The converter still takes 42 to 49 CPU-minutes a corner, so CI is over its budget (open, in the pending list).
+     - ``scripts/cpu_account.py`` prints each bench's CPU time and the total at the end of the CI log. The converter still takes 40 to 48 minutes a corner, so CI is over its budget (open, in the pending list).
    * - S7
      - serious
      - The converter deck stopped with a time step too small in most runs, 0.7 to 2.5 ns after a clock edge.

@@ -40,18 +40,18 @@ schematic (with estimated wire loads) or reads the drawn core's extraction.
 No bench simulates the extracted core yet, and the real-number model is not
 written yet, so no figure is from the model. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
-The converter figures are from the step-guarded deck's four runs, the OTA
-and BIAS figures from the CI run of this revision, and the settle and memory
-figures from the runs of the present OTA with the earlier settle and memory
-decks.
+The converter, settle, memory, power-up and device voltage figures are from
+runs with the present reset-gate level shifter, a capacitively driven latch.
+The OTA, BIAS and comparator figures are from an earlier CI run, and none of
+those benches contains the shifter.
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Converter error, best-fit gain and offset, 9.0625 MHz at -1 dBFS (converter_typical, converter) | at most 3 LSB | 1.85 | 2.40 | 2.62 | 2.28 | schematic | `converter` |
-| Record RMS error, noiseless (plan, no row) | 0.30 LSB | **0.346** | **0.448** | **0.473** | **0.461** | schematic | `converter` |
-| Record SNDR, noiseless, sine fit (plan, no row) | | 59.4 | 57.0 | 56.7 | 56.9 | schematic | `converter` |
-| Converter CPU time (plan, no row) | 20 min | **42.1** | **49.4** | **46.6** | **36.6** | schematic | `converter` |
-| Analog power, VDDA and references (analog_power) | at most 2 mW | 1.17 | 1.05 | 0.85 | 1.30 | schematic | `converter` |
+| Converter error, best-fit gain and offset, 9.0625 MHz at -1 dBFS (converter_typical, converter) | at most 3 LSB | 1.89 | 2.64 | 2.38 | 2.38 | schematic | `converter` |
+| Record RMS error, noiseless (plan, no row) | 0.30 LSB | **0.302** | **0.512** | **0.443** | **0.426** | schematic | `converter` |
+| Record SNDR, noiseless, sine fit (plan, no row) | | 60.6 | 55.9 | 57.2 | 57.6 | schematic | `converter` |
+| Converter run time, ngspice's elapsed minutes, at least its CPU time (plan, no row) | 20 CPU-min | **40.2** | **44.9** | **47.5** | **39.7** | schematic | `converter` |
+| Analog power, VDDA and references (analog_power) | at most 2 mW | 1.16 | 1.05 | 0.85 | 1.29 | schematic | `converter` |
 | OTA DC gain, least of OTA-A to -D, pair a / b (ota_gain_a, ota_gain_b) | at least 54 dB | 60.9 | 55.5 | **no value** | 64.0 | schematic | `ota_ac` |
 | OTA gain at +-0.2 V of swing per side, least of OTA-A to -D (plan, no row) | 48 dB | 59.3 | 48.1 | **no value** | 63.2 | schematic | `ota_ac` |
 | MDAC loop phase margin, least of all (ota_phase_margin) | at least 60 deg | 81.7 | 81.9 | **no value** | 81.3 | schematic | `ota_ac` |
