@@ -25,7 +25,9 @@ scale (0.8 Vpp differential, about VCM = 0.6 V) at any frequency up to
 Nyquist (10 MHz at 20 MS/s), from a 50 ohm source, with CLK at 20 MHz and a
 duty cycle of 45 to 55 %. The two phases follow CLK's high and low times less
 the non-overlap gaps, so a duty cycle off 50 % shortens one amplification
-phase. So far only -1 dBFS at 9.0625 MHz
+phase. The input must be held at VCM (zero differential) while CAL_BUSY is
+high, after reset and after each CAL_START, because the calibration measures
+the step weights at zero input. So far only -1 dBFS at 9.0625 MHz
 with a 50 % clock has been simulated (the converter bench). `make inputs`
 runs the converter near Nyquist at -0.1 dBFS, at -20 dBFS at a low
 frequency, and at 45 % and 55 % duty cycle, and those runs are listed as
@@ -79,7 +81,8 @@ the worst side of mean +- 3 sigma. At ss_cold the ota_ac run gives no value
 extraction, which no corner changes. The drawn core's wiring is several times
 the estimated wire loads (Design notes, "Drawn wiring against the estimated
 wire loads"), so the schematic figures of settle, memory and the
-converter are optimistic until the benches run on the extraction. The crossed
+converter are optimistic until the benches run on the extraction. On the
+drawn core's extraction, memory and settling fail at tt and at ss_hot. The crossed
 corners and the calibration range have documents of their own (Crossed
 corners, Calibration range).
 
