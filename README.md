@@ -43,9 +43,11 @@ No bench simulates the extracted core yet, and the real-number model is not
 written yet, so no figure is from the model. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
 The converter, settle, memory, power-up and device voltage figures are from
-runs with the present reset-gate level shifter, a capacitively driven latch.
-The OTA, BIAS and comparator figures are from an earlier CI run, and none of
-those benches contains the shifter.
+the `.ci/run` of revision 6afba6f on a clean clone, with the present
+reset-gate level shifter, a capacitively driven latch. The converter's run
+times are from `signoff sim` runs of the same deck, which gave the same
+figures. The OTA, BIAS and comparator figures are from an earlier CI run, and
+none of those benches contains the shifter.
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
