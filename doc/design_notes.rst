@@ -85,14 +85,55 @@ Reset-gate level shifter over the device rating
    With this shifter the bench gives 1.48 V at tt, 1.39 V at ss_hot,
    1.43 V at ss_cold and 1.58 V at ff_cold. Each is the drain-source voltage
    of a device in a bootstrapped driver: xmup, whose node x undershoots VSSA,
-   and at ss_hot and ss_cold the turn-off cascode xmcas. At slow devices,
-   1.32 V and -20 C, outside the sign-off corners, xmup reaches 1.64 V
-   (listed in ``signoff/pending``).
+   and at ss_hot and ss_cold the turn-off cascode xmcas. On slow devices at
+   1.32 V and -20 C, where the row device_voltages_slow_high runs, xmup
+   reaches 1.644 V (open, in the next note).
 
    The row holds VGS, VGD and VDS. The model cards rate the bulk terminal at
    1.6 V as well, and the reset switches, whose gates sit at VPUMP (1.71 V on
    average at tt) with their channels on, and the bootstrapped switches go
    beyond that from gate to bulk by design. No bench measures bulk voltages.
+
+Bootstrapped driver's bottom plate below VSSA (open)
+   On slow devices at 1.32 V and -20 C with the wcs passives, the
+   device_voltages deck gives 1.644 V from drain to source in xmup of the
+   drivers ba2p and ba2n, which drive 24 um of switch gates, 1.605 V in
+   ba1p and ba1n, and 1.590 V from gate to source in xmkick. None of the
+   sign-off corners puts slow devices at 1.32 V. At the rising edge of ck
+   the top plate gives its charge to the switch gates through xmpass while
+   ckb falls. The 2 um xmdis lets go of the bottom plate before g is a
+   threshold above it, and xmin, whose gate is g, cannot hold it yet: at the
+   deepest point the bottom plate is at -0.34 V, the top plate at 0.92 V, g
+   at 0.43 V and ckb at 0.37 V. xmkick takes x down with it, so xmup, just
+   off with its source on VDDA, carries VDDA + 0.32 V.
+
+   In copies of the deck with only the boot cell changed, a PMOS cascode
+   with its gate on VSSA between xmup and x took xmup off the list but left
+   xmkick at 1.603 V, because the plate still fell as far. xmkick at 0.5 um
+   let the plate fall further (1.696 V), and xmin at 6 and 8 um gave 1.623
+   and 1.609 V. xmdis at 4, 6 and 8 um took x to -0.26, -0.22 and -0.18 V.
+
+   Three attempts went through the converter at the four corners, and each
+   was left out because it made the noiseless record at tt worse by more
+   than a tenth (0.302 LSB RMS with the 2 um xmdis):
+
+   1. xmdis at 8 um (four fingers of 2 um, same cell outline; DRC, LVS and
+      extraction of the core passed). Largest voltage 1.563 V at that
+      corner, gate to drain of stage 3's reset switch, with the drivers at
+      1.504 V; 1.52 V at ff_cold. Settling at ss_hot 0.304 mV, memory at
+      ss_cold 0.165 mV, power_up within 0.1 mV of before. Record 0.368,
+      0.450, 0.444 and 0.437 LSB at tt, ss_hot, ss_cold and ff_cold.
+   2. xmdis at 6 um: no driver device in the five highest, the largest
+      1.563 V. Record 0.340, 0.450, 0.462 and 0.440 LSB.
+   3. xmdis at 4 um with xmin at 6 um: the drivers at 1.560 V. Record
+      0.407, 0.450, 0.440 and 0.463 LSB.
+
+   Each one took ss_hot's record from 0.512 to 0.450 LSB. At tt stage 1 and
+   2's calibrated weights came out one or two counts off those of the 2 um
+   xmdis (806 and 807 against 805 and 806 in the first attempt, from forced
+   sums each 4 counts smaller), and the sine-fit residue grew most in four
+   samples, with codes from 422 to 598, to 0.76 to 1.23 LSB. The cell keeps the 2 um xmdis, and the
+   row stands in ``signoff/pending`` at 1.644 V.
 
 No DC operating point
    The switched-capacitor CMFB and the charge pump have no DC path, so the

@@ -224,3 +224,8 @@ the plan for the corners, the drawn core and the model.
      - The reset-gate level shifter's PMOS saw all of VPUMP, 1.93 V at ff_cold against the kit's 1.6 V.
      - A capacitively driven latch with clamps and cascodes.
      - ``device_voltages`` at every corner, 1.58 V at ff_cold.
+   * - S12
+     - moderate
+     - On slow devices at 1.32 V and -20 C the boot capacitor's bottom plate falls 0.34 V below VSSA at turn-on, taking xmup to 1.644 V.
+     - None yet: three wider-xmdis attempts worsened the record at tt.
+     - ``device_voltages_slow_high`` (pending).

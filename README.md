@@ -70,6 +70,7 @@ none of those benches contains the shifter.
 | Stage-2 memory of the previous residue (memory) | at most 0.25 mV | 0.039 | 0.121 | 0.188 | 0.041 | schematic | `memory` |
 | Power-up, 66th CLK edge after reset at the end of a 1 us ramp: OTA-A's outputs from VCM, stage 1 and 2 summing nodes from VCMI at the end of their reset, largest (power_up_ready) | at most 15 mV | 0.28 | 3.8 | 8.0 | 4.4 | schematic | `power_up` |
 | Largest VGS, VGD or VDS of any sg13_lv device in the front end over six full-scale samples of alternating sign (device_voltages) | at most 1.6 V | 1.48 | 1.39 | 1.43 | 1.58 | schematic | `device_voltages` |
+| The same on slow devices at 1.32 V and -20 C with wcs passives, in the ss_cold column (device_voltages_slow_high) | at most 1.6 V | | | **1.644** | | schematic | `device_voltages` |
 | Comparator offset, 3 sigma of 30 seeds (comparator_offset) | within +-60 mV | 41.5 | 44.7 | 42.4 | 39.8 | schematic | `comparator` |
 | Stage 1 summing nodes' differential coupling to residue-carrying nets (summing_node_coupling) | at most 0.015 fF | 0 | | | | layout | `coupling` (core12) |
 | Back-end self-check failures, unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 | | | | RTL | `logic` (Icarus) |
