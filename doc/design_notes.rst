@@ -173,8 +173,9 @@ Converter CPU time (open)
    time points were rejected.
    With ``chgtol=1e-14``, which it needs to run to its end (see the next
    entry), the bench took 62 to 68 CPU-minutes per corner, and with the step
-   guards and ``trtol`` 7 it takes 40 to 48 (see "Where the converter's
-   time goes"). CI can afford 20 CPU-minutes a corner for it, so the item
+   guards and ``trtol`` 7 it took 40 to 48 (see "Where the converter's
+   time goes"), and 22 to 27 on the machine of the ``.ci/run`` of
+   revision 35a8322. CI can afford 20 CPU-minutes a corner for it, so the item
    stays open.
 
 Time step too small in the converter
@@ -476,11 +477,15 @@ Booster loop slower than the MDAC loop
    now gives the booster crossover 1.29 to 1.34 times the MDAC loop's over
    the four corners, and the row ota_booster_above_loop holds.
 
-OTA-A offset at 3 sigma (open)
-   ota_offset at tt over 30 fixed-seed samples gives 4.12 mV at 3 sigma
-   through pair a (sigma 1.37 mV) and 3.51 mV through pair b (sigma 1.13
-   mV), against 4 mV. Thirty samples fix each sigma to about 13 %, so both
-   pairs agree with one sigma near 1.25 mV. In a separate run we regressed
+OTA-A offset at 3 sigma
+   ota_offset at tt over 30 fixed-seed samples gives -3.98 mV at 3 sigma
+   about the mean through pair a (sigma 1.26 mV) and 2.97 mV through pair b
+   (sigma 0.97 mV), against 4 mV, in the ``.ci/run`` of revision 35a8322.
+   Earlier runs gave 4.12 and 4.25 mV through pair a; ``signoff sim`` of
+   the bench at revision cb7ac4b, which gave 4.25 mV then, now gives the
+   same -3.98 mV, so the move did not come from the circuit: the sign-off
+   tool or the kit under it has changed since. Thirty samples fix each sigma to about
+   13 %, so the row holds with little to spare. In a separate run we regressed
    each sample's offset on its device thresholds: about 1.0 mV of sigma
    comes from the input pair and 0.3 to 0.6 mV from the PMOS load, whose gm
    equals the pair's (2.0 mS), so its threshold difference enters at nearly

@@ -198,7 +198,7 @@ the plan for the corners, the drawn core and the model.
      - serious
      - CI took about 255 CPU-minutes, about 130 minutes on a 2-core machine.
      - Settle and memory run on the stage 1-2 core with its clock, comparators and stage 3 as load. Each bench's ``minutes`` is its budget.
-     - ``scripts/cpu_account.py`` prints each bench's CPU time and the total at the end of the CI log. The converter still takes 40 to 48 minutes a corner, so CI is over its budget (open, in the pending list).
+     - ``scripts/cpu_account.py`` prints each bench's CPU time and the total at the end of the CI log. The converter still takes 22 to 27 minutes a corner, and CI 250 CPU-minutes, so CI is over its budget (open, in the pending list).
    * - S7
      - serious
      - The converter deck stopped with a time step too small in most runs, 0.7 to 2.5 ns after a clock edge.

@@ -42,19 +42,16 @@ schematic (with estimated wire loads) or reads the drawn core's extraction.
 No bench simulates the extracted core yet, and the real-number model is not
 written yet, so no figure is from the model. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
-The converter, settle, memory, power-up and device voltage figures are from
-the `.ci/run` of revision 6afba6f on a clean clone, with the present
-reset-gate level shifter, a capacitively driven latch. The converter's run
-times are from `signoff sim` runs of the same deck, which gave the same
-figures. The OTA, BIAS and comparator figures are from an earlier CI run, and
-none of those benches contains the shifter.
+Every figure in the table is from the `.ci/run` of revision 35a8322 on a
+clean clone. The converter's run times are this machine's; earlier runs of
+the same deck on another machine took 40 to 48 minutes a corner.
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Converter error, best-fit gain and offset, 9.0625 MHz at -1 dBFS (converter_typical, converter) | at most 3 LSB | 1.89 | 2.64 | 2.38 | 2.38 | schematic | `converter` |
 | Record RMS error, noiseless (plan, no row) | 0.30 LSB | **0.302** | **0.512** | **0.443** | **0.426** | schematic | `converter` |
 | Record SNDR, noiseless, sine fit (plan, no row) | | 60.6 | 55.9 | 57.2 | 57.6 | schematic | `converter` |
-| Converter run time, ngspice's elapsed minutes, at least its CPU time (plan, no row) | 20 CPU-min | **40.2** | **44.9** | **47.5** | **39.7** | schematic | `converter` |
+| Converter run time, ngspice's elapsed minutes, at least its CPU time (plan, no row) | 20 CPU-min | **22.7** | **25.2** | **26.9** | **22.2** | schematic | `converter` |
 | Analog power, VDDA and references (analog_power) | at most 2 mW | 1.16 | 1.05 | 0.85 | 1.29 | schematic | `converter` |
 | OTA DC gain, least of OTA-A to -D, pair a / b (ota_gain_a, ota_gain_b) | at least 54 dB | 60.9 | 55.5 | **no value** | 64.0 | schematic | `ota_ac` |
 | OTA gain at +-0.2 V of swing per side, least of OTA-A to -D (plan, no row) | 48 dB | 59.3 | 48.1 | **no value** | 63.2 | schematic | `ota_ac` |
@@ -64,7 +61,7 @@ none of those benches contains the shifter.
 | Booster crossover over MDAC loop crossover, least of all (ota_booster_above_loop) | at least 1 | 1.34 | 1.42 | **no value** | 1.27 | schematic | `ota_ac` |
 | Unboosted second pole over booster crossover, least of all (ota_booster_below_pole) | at least 1 | 7.35 | 7.70 | **no value** | 7.13 | schematic | `ota_ac` |
 | vcn buffer loop phase margin (vcn_buffer_phase_margin) | at least 45 deg | 88.5 | 90.6 | **no value** | 86.4 | schematic | `ota_ac` |
-| OTA-A offset, 3 sigma of 30 seeds, pair a / b (ota_a_offset_pair_a, ota_a_offset_pair_b) | within +-4 mV | **-4.25** / 3.51 | | | | schematic | `ota_offset` |
+| OTA-A offset, 3 sigma of 30 seeds, pair a / b (ota_a_offset_pair_a, ota_a_offset_pair_b) | within +-4 mV | -3.98 / 2.97 | | | | schematic | `ota_offset` |
 | BIAS start-up, worst of 1 and 100 us ramps (bias_startup) | at most 2 us | 0.18 | 0.47 | 0.85 | 0.23 | schematic | `bias_startup` |
 | Stage-1 settling error in 22 ns (settling) | at most 0.25 mV | 0.039 | **0.312** | 0.074 | 0.008 | schematic | `settle` |
 | Stage-2 memory of the previous residue (memory) | at most 0.25 mV | 0.039 | 0.121 | 0.188 | 0.041 | schematic | `memory` |
