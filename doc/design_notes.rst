@@ -124,16 +124,17 @@ Bootstrapped driver's bottom plate below VSSA (open)
       ss_cold 0.165 mV, power_up within 0.1 mV of before. Record 0.368,
       0.450, 0.444 and 0.437 LSB at tt, ss_hot, ss_cold and ff_cold.
    2. xmdis at 6 um: no driver device in the five highest, the largest
-      1.563 V. Record 0.340, 0.450, 0.462 and 0.440 LSB.
+      1.562 V. Record 0.340, 0.450, 0.462 and 0.440 LSB.
    3. xmdis at 4 um with xmin at 6 um: the drivers at 1.560 V. Record
       0.407, 0.450, 0.440 and 0.463 LSB.
 
-   Each one took ss_hot's record from 0.512 to 0.450 LSB. At tt stage 1 and
-   2's calibrated weights came out one or two counts off those of the 2 um
-   xmdis (806 and 807 against 805 and 806 in the first attempt, from forced
-   sums each 4 counts smaller), and the sine-fit residue grew most in four
-   samples, with codes from 422 to 598, to 0.76 to 1.23 LSB. The cell keeps the 2 um xmdis, and the
-   row stands in ``signoff/pending`` at 1.644 V.
+   Each one took ss_hot's record from 0.512 to 0.450 LSB. At tt the
+   calibrated weights of stages 1 and 2 came out one or two counts off
+   (stage 1's 805 and 806 in the first attempt against 806 and 807 with the
+   2 um xmdis, from forced sums each 4 counts smaller), and the sine-fit
+   residue grew most in four samples, with codes from 422 to 598, to 0.76
+   to 1.23 LSB. The cell keeps the 2 um xmdis, and the row stands in
+   ``signoff/pending`` at 1.644 V.
 
 No DC operating point
    The switched-capacitor CMFB and the charge pump have no DC path, so the
@@ -484,8 +485,9 @@ OTA-A offset at 3 sigma
    Earlier runs gave 4.12 and 4.25 mV through pair a; ``signoff sim`` of
    the bench at revision cb7ac4b, which gave 4.25 mV then, now gives the
    same -3.98 mV, so the move did not come from the circuit: the sign-off
-   tool or the kit under it has changed since. Thirty samples fix each sigma to about
-   13 %, so the row holds with little to spare. In a separate run we regressed
+   tool or the kit under it has changed since. Thirty samples fix each
+   sigma to about 13 %, so the row holds with little to spare. In a
+   separate run we regressed
    each sample's offset on its device thresholds: about 1.0 mV of sigma
    comes from the input pair and 0.3 to 0.6 mV from the PMOS load, whose gm
    equals the pair's (2.0 mS), so its threshold difference enters at nearly
